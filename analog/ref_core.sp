@@ -1,0 +1,52 @@
+* ==============================================================================
+* ref_core.sp : constant-gm beta multiplier reference, K = 4
+* ==============================================================================
+
+.subckt ref_core VDDA VSS PD PDB VBP VBPC VBN IPOR
+
+* Core legs
+* Leg A carries the NMOS diode M1, leg B the PMOS diode and M2 with RS.
+* PMOS legs are 16 DAC units (1.26u/10u, gm/ID 10 at 0.18 uA each).
+XMPA   pa     VBP    VDDA  VDDA  sg13_lv_pmos w=20.16u l=10u ng=16 as=4.21p ad=3.83p ps=29.4u pd=26.2u   ; 16 units, IREF = 16 IUNIT
+XMPCA  VBN    VBPC   pa    VDDA  sg13_lv_pmos w=9.94u  l=1u  ng=1  as=3.38p ad=3.38p ps=20.6u pd=20.6u   ; cascode, gm/ID 18
+XMNCA  VBN    vbnc   na    VSS   sg13_lv_nmos w=2.95u  l=1u  ng=1  as=1p    ad=1p    ps=6.58u pd=6.58u   ; cascode, gm/ID 18
+XM1    na     VBN    VSS   VSS   sg13_lv_nmos w=21.4u  l=2u  ng=4  as=5.67p ad=4.07p ps=34.2u pd=22.9u   ; gm/ID 25 at 2.9 uA
+
+XMPB   pb     VBP    VDDA  VDDA  sg13_lv_pmos w=20.16u l=10u ng=16 as=4.21p ad=3.83p ps=29.4u pd=26.2u   ; 16 units
+XMPCB  VBP    VBPC   pb    VDDA  sg13_lv_pmos w=9.94u  l=1u  ng=1  as=3.38p ad=3.38p ps=20.6u pd=20.6u   ; cascode, gm/ID 18
+XMNCB  VBP    vbnc   nb    VSS   sg13_lv_nmos w=2.95u  l=1u  ng=1  as=1p    ad=1p    ps=6.58u pd=6.58u   ; cascode, gm/ID 18
+XM2    nb     VBN    nrs   VSS   sg13_lv_nmos w=85.6u  l=2u  ng=16 as=17.9p ad=16.3p ps=103u  pd=91.7u   ; K = 4, gm/ID 28
+XRS    nrs    VSS    VSS         rhigh        w=0.5u   l=4.6u                                           ; RS about 14 kohm typical, top code 118 at slow
+
+* Cascode bias
+* Narrow long diodes fed from the PMOS mirror, so the bias tracks IREF and
+* comes up as soon as the start-up pulls VBP low.
+XMPN   vbnc   VBP    VDDA  VDDA  sg13_lv_pmos w=2.52u  l=10u ng=2  as=0.857p ad=0.479p ps=6.4u pd=3.28u  ; 2 units, 0.36 uA
+XMNB   vbnc   vbnc   VSS   VSS   sg13_lv_nmos w=0.3u   l=16u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gm/ID 6, VDS of M1 near 0.15 V
+XMNPC  pnc    vbnc   VSS   VSS   sg13_lv_nmos w=0.3u   l=16u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; copy of XMNB, 0.36 uA
+XMNPCC VBPC   PDB    pnc   VSS   sg13_lv_nmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; second off device in sleep
+XMPB2  VBPC   VBPC   VDDA  VDDA  sg13_lv_pmos w=0.9u   l=16u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u ; gm/ID 6, unit VSD near 0.2 V
+
+* Start-up
+XMSPD  sx     PD     VDDA  VDDA  sg13_lv_pmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; off in sleep
+XMS1   st     VSS    sx    VDDA  sg13_lv_pmos w=0.5u   l=40u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; weak pull-up, about 0.2 uA
+XMS2   st     VBN    VSS   VSS   sg13_lv_nmos w=20u    l=1u   ng=1 as=6.8p   ad=6.8p   ps=40.7u pd=40.7u ; 40x M1 density, st near 0 V
+XMS3   VBP    st     VSS   VSS   sg13_lv_nmos w=1u     l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; pulls the PMOS diode on
+XMSDN  st     PD     VSS   VSS   sg13_lv_nmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* Power-down clamps
+XMPD1  VBP    PDB    VDDA  VDDA  sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD2  VBPC   PDB    VDDA  VDDA  sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD3  VBN    PD     VSS   VSS   sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD4  vbnc   PD     VSS   VSS   sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* POR discharge copy
+XMPOR  IPOR   VBN    VSS   VSS   sg13_lv_nmos w=2.2u   l=2u   ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; M1 / 9.7, about 0.3 uA
+
+* Wire loads, estimated
+* VBP and VBPC run across the trim array.
+CWVBP  VBP    VDDA   60f
+CWVBPC VBPC   VDDA   60f
+CWVBN  VBN    VSS    20f
+
+.ends ref_core
