@@ -1,0 +1,30 @@
+# ==============================================================================
+# Makefile : build rules of selbias
+# ==============================================================================
+
+SHELL := /bin/bash
+
+# ------------------------------------------------------------------------------
+# Co-simulation library of the SAR logic
+# ------------------------------------------------------------------------------
+# vlnggen names its library after the first argument ending in .v, and from .sv
+# sources alone it writes build/cosim/.so. The rule runs it inside build/cosim
+# and renames the result to the fixed name that the decks load.
+
+COSIM_DIR     := build/cosim
+COSIM_LIB     := $(COSIM_DIR)/sar_cosim.so
+COSIM_SOURCES := logic/sar_cosim.sv logic/sar.sv
+
+.PHONY: cosim
+cosim: $(COSIM_LIB)
+
+# Inherited compiler flags are cleared so that no -march=native reaches g++,
+# which miscompiles under it on some hosts.
+$(COSIM_LIB): $(COSIM_SOURCES) Makefile
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && env -u CXXFLAGS -u CPPFLAGS -u CFLAGS \
+	    ngspice -- vlnggen -j 1 --top-module sar_cosim $(abspath $(COSIM_SOURCES))
+	test -f $(COSIM_DIR)/.so || { echo "vlnggen wrote no library" >&2; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+	test -f $@

@@ -1,0 +1,108 @@
+// =============================================================================
+// sar.sv : trim search, sleep control and reset synchroniser
+// =============================================================================
+
+module sar #(
+    parameter logic [6:0] D0 = 7'd56
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sleep,
+    input  logic       cmp,
+    output logic [6:0] code,
+    output logic       ready,
+    output logic       pd,
+    output logic       cal_en,
+    output logic       half_en,
+    output logic       cmp_clk
+);
+
+    typedef enum logic [2:0] {
+        START  = 3'd0,
+        SETTLE = 3'd1,
+        SEARCH = 3'd2,
+        VERIFY = 3'd3,
+        DONE   = 3'd4
+    } state_t;
+
+    localparam logic [2:0] SETTLE_LAST = 3'd7;
+    localparam logic [2:0] BIT_MSB     = 3'd6;
+
+    // Reset synchroniser
+    logic [1:0] sync_q;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) sync_q <= 2'b00;
+        else        sync_q <= {sync_q[0], 1'b1};
+
+    assign rst_sync_n = sync_q[1];
+
+    // Search registers
+    // count holds the settle cycles in SETTLE and the bit under test in SEARCH.
+    state_t     state;
+    logic [2:0] count;
+    logic [6:0] code_q;
+    logic [6:0] bit_mask;
+    logic [6:0] trial;
+
+    // Live trial code
+    // The bit under test follows cmp directly and the next lower bit is set,
+    // so the DAC moves within nanoseconds of each decision.
+    assign bit_mask = 7'b1 << count;
+    assign trial    = (code_q & ~bit_mask) | (cmp ? bit_mask : 7'b0) | (bit_mask >> 1);
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            state  <= START;
+            count  <= 3'd0;
+            code_q <= D0;
+        end else begin
+            case (state)
+                START: begin
+                    state  <= SETTLE;
+                    count  <= 3'd0;
+                    code_q <= 7'b1000000;
+                end
+                SETTLE: begin
+                    if (count == SETTLE_LAST) begin
+                        state <= SEARCH;
+                        count <= BIT_MSB;
+                    end else begin
+                        count <= count + 3'd1;
+                    end
+                end
+                SEARCH: begin
+                    code_q <= trial;
+                    if (count == 3'd0) state <= VERIFY;
+                    else               count <= count - 3'd1;
+                end
+                VERIFY:  state <= DONE;
+                default: state <= DONE;
+            endcase
+        end
+
+    // Outputs
+    assign code    = (state == SEARCH) ? trial : code_q;
+    assign cal_en  = (state == SETTLE) || (state == SEARCH) || (state == VERIFY);
+    assign half_en = (state == SETTLE) || (state == SEARCH);
+    assign ready   = (state == DONE);
+    assign pd      = sleep & ready;
+
+    // Comparator clock gate
+    // The enable covers the last settle cycle, so the first comparison (bit 6
+    // at code 64) fires on the edge that enters SEARCH. The verify cycle ends
+    // with the last pulse.
+    logic gate_en;
+    logic gate_q;
+
+    assign gate_en = ((state == SETTLE) && (count == SETTLE_LAST))
+                   || (state == SEARCH) || (state == VERIFY);
+
+    always_latch
+        if (!rst_sync_n) gate_q = 1'b0;
+        else if (!clk)   gate_q = gate_en;
+
+    assign cmp_clk = clk & gate_q;
+
+endmodule
