@@ -25,7 +25,10 @@ XNC_S3   ISNK3   vbnc    ns3     VSS  sg13_lv_nmos w=10.16u l=1u ng=2 as=3.45p a
 XNU_S3   ns3     IMASTER VSS     VSS  sg13_lv_nmos w=14u    l=6u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
 
 * NMOS copy into the PMOS input branch
-XNC_CP   vgp     vbnc    ncp     VSS  sg13_lv_nmos w=10.16u l=1u ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u
+* The switch keeps a third off device under the pulled-up vgp in sleep,
+* because the wide, long NMOS pair alone leaks about 40 nA at 85 C.
+XNS_CP   vgp     PDB     ncps    VSS  sg13_lv_nmos w=2u     l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNC_CP   ncps    vbnc    ncp     VSS  sg13_lv_nmos w=10.16u l=1u ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u
 XNU_CP   ncp     IMASTER VSS     VSS  sg13_lv_nmos w=14u    l=6u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
 
 * PMOS input branch
@@ -54,11 +57,11 @@ XSW_H    ICAL    HALFEN  nh      VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34
 * Cascode bias
 * Both diodes are fed from uncascoded quarter-unit taps of the master, so
 * their bias tracks the trimmed current at every corner and code.
-XNT_P    pt1     PDB     VSS     VSS  sg13_lv_nmos w=2u     l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; second off device in sleep
+XNT_P    pt1     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
 XNT_PC   vbpc    IMASTER pt1     VSS  sg13_lv_nmos w=3.5u   l=6u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u   ; quarter unit
 XPB_D    vbpc    vbpc    VDDA    VDDA sg13_lv_pmos w=6u     l=10u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; gm/ID 6.5, unit VSD near 0.2 V
 
-XNT_G    pt2     PDB     VSS     VSS  sg13_lv_nmos w=2u     l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; second off device in sleep
+XNT_G    pt2     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
 XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=3.5u   l=6u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u   ; quarter unit
 XPT_D    vgt     vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u   ; quarter PMOS unit
 XPT_M    vbnc    vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u

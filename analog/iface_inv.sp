@@ -3,6 +3,6 @@
 * ==============================================================================
 
 .subckt iface_inv VDD VSS A Y
-XMP  Y  A  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; twice the NMOS for equal edges
+XMP  Y  A  VDD  VDD  sg13_lv_pmos w=0.8u l=0.2u  ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; longer than minimum, a quarter of the leakage at 85 C
 XMN  Y  A  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends iface_inv

@@ -2,7 +2,10 @@
 * ref_core.sp : constant-gm beta multiplier reference, K = 4
 * ==============================================================================
 
-.subckt ref_core VDDA VSS PD PDB VBP VBPC VBN IPOR
+.subckt ref_core VDDA VSS PD PDB VBP VBPC VBN IPOR VBN2
+
+* The gate of M2 comes out on its own pin (VBN2), which the top level joins to
+* VBN. The loop bench breaks the positive feedback loop there.
 
 * Core legs
 * Leg A carries the NMOS diode M1, leg B the PMOS diode and M2 with RS.
@@ -15,7 +18,7 @@ XM1    na     VBN    VSS   VSS   sg13_lv_nmos w=21.4u  l=2u  ng=4  as=5.67p ad=4
 XMPB   pb     VBP    VDDA  VDDA  sg13_lv_pmos w=20.16u l=10u ng=16 as=4.21p ad=3.83p ps=29.4u pd=26.2u   ; 16 units
 XMPCB  VBP    VBPC   pb    VDDA  sg13_lv_pmos w=9.94u  l=1u  ng=1  as=3.38p ad=3.38p ps=20.6u pd=20.6u   ; cascode, gm/ID 18
 XMNCB  VBP    vbnc   nb    VSS   sg13_lv_nmos w=2.95u  l=1u  ng=1  as=1p    ad=1p    ps=6.58u pd=6.58u   ; cascode, gm/ID 18
-XM2    nb     VBN    nrs   VSS   sg13_lv_nmos w=85.6u  l=2u  ng=16 as=17.9p ad=16.3p ps=103u  pd=91.7u   ; K = 4, gm/ID 28
+XM2    nb     VBN2   nrs   VSS   sg13_lv_nmos w=85.6u  l=2u  ng=16 as=17.9p ad=16.3p ps=103u  pd=91.7u   ; K = 4, gm/ID 28
 XRS    nrs    VSS    VSS         rhigh        w=0.5u   l=4.6u                                           ; RS about 14 kohm typical, top code 118 at slow
 
 * Cascode bias
@@ -30,8 +33,9 @@ XMPB2  VBPC   VBPC   VDDA  VDDA  sg13_lv_pmos w=0.9u   l=16u ng=1  as=0.306p ad=
 * Start-up
 XMSPD  sx     PD     VDDA  VDDA  sg13_lv_pmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; off in sleep
 XMS1   st     VSS    sx    VDDA  sg13_lv_pmos w=0.5u   l=40u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; weak pull-up, about 0.2 uA
-XMS2   st     VBN    VSS   VSS   sg13_lv_nmos w=20u    l=1u   ng=1 as=6.8p   ad=6.8p   ps=40.7u pd=40.7u ; 40x M1 density, st near 0 V
-XMS3   VBP    st     VSS   VSS   sg13_lv_nmos w=1u     l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; pulls the PMOS diode on
+XMS2   st     VBN    VSS   VSS   sg13_lv_nmos w=10u    l=1u   ng=1 as=3.4p   ad=3.4p   ps=20.7u pd=20.7u ; M1 density, sinks about IREF once running
+XMS3   VBP    st     s3    VSS   sg13_lv_nmos w=1u     l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; pulls the PMOS diode on
+XMS3E  s3     PDB    VSS   VSS   sg13_lv_nmos w=2u     l=0.13u ng=1 as=0.68p ad=0.68p  ps=4.68u pd=4.68u ; second off device in sleep
 XMSDN  st     PD     VSS   VSS   sg13_lv_nmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * Power-down clamps

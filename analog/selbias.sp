@@ -11,7 +11,7 @@
 + L_CMP L_RSTN L_CLK L_SLEEP
 
 * Reference and POR
-XREF     VDDA VSS pd pd_n vbp vbpc vbn ipor ref_core
+XREF     VDDA VSS pd pd_n vbp vbpc vbn ipor vbn ref_core
 XPOR     VDDA VSS ipor rstn por
 
 * Trim DAC

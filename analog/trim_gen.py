@@ -87,9 +87,9 @@ def switch_lines():
         lines.append(mos(f"XSOFF{bit}", "VSS", f"sel{bit}", f"c{bit}", "VDDA", "pmos",
                          switch_w, SWITCH_L, switch_fingers, note="steer to dump" if bit == 0 else ""))
         lines.append(mos(f"XIN{bit}", f"sel{bit}", f"CODEN{bit}", "VSS", "VSS", "nmos", 0.5, 0.13))
-        lines.append(mos(f"XIP{bit}", f"sel{bit}", f"CODEN{bit}", "VDDA", "VDDA", "pmos", 1.0, 0.13))
+        lines.append(mos(f"XIP{bit}", f"sel{bit}", f"CODEN{bit}", "VDDA", "VDDA", "pmos", 0.8, 0.2))
         lines.append(mos(f"XBN{bit}", f"sel{bit}_n", f"sel{bit}", "VSS", "VSS", "nmos", 0.5, 0.13))
-        lines.append(mos(f"XBP{bit}", f"sel{bit}_n", f"sel{bit}", "VDDA", "VDDA", "pmos", 1.0, 0.13))
+        lines.append(mos(f"XBP{bit}", f"sel{bit}_n", f"sel{bit}", "VDDA", "VDDA", "pmos", 0.8, 0.2))
     lines += ["", "* Wire load, estimated", "CWIM     IMASTER  VSS      80f", "", ".ends trim_switch", ""]
     return lines
 

@@ -4,73 +4,20 @@ selbias powerup: supply ramp, power-on calibration against RBIAS
 * powerup.sp : whole circuit from zero, calibration and outputs
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
-.include $ROOT/analog/selbias.sp
+.param rbias = 60e3
 
 * ------------------------------------------------------------------------------
-* Supplies and inputs
+* Supplies
 * ------------------------------------------------------------------------------
 * The ramp crosses 1.08 V at 10 us * 1.08 / vdd, which the post script takes
 * from this definition because at the slow corner the ramp ends there.
 
 .param tramp = 10u
-VDDA   vdda  0 PWL(0 0 {tramp} {vdd})
-VDDD   vddd  0 PWL(0 0 {tramp} {vddd})
-
-VCLK   clk_src   0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
-RCLK   clk_src   clk   1k
+VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
+VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
 VSLEEP sleep_src 0 0
-RSLEEP sleep_src sleep 1k
 
-VREFS  vref_src  0 0.6
-RREF   vref_src  vref  1k
-CREF   vref      0     1p
-
-RBIAS  rbias     0     {rbias}
-CBIAS  rbias     0     2p
-
-* ------------------------------------------------------------------------------
-* Output loads
-* ------------------------------------------------------------------------------
-
-VSNK0  snk0 0 0.35
-VSNK1  snk1 0 0.35
-VSNK2  snk2 0 0.35
-VSNK3  snk3 0 0.35
-CSNK0  snk0 0 1p
-CSNK1  snk1 0 1p
-CSNK2  snk2 0 1p
-CSNK3  snk3 0 1p
-VSRC0  vdda src0 0.35
-VSRC1  vdda src1 0.35
-CSRC0  src0 0 1p
-CSRC1  src1 0 1p
-
-* ------------------------------------------------------------------------------
-* Circuit
-* ------------------------------------------------------------------------------
-
-XDUT vdda 0 vddd vref rbias snk0 snk1 snk2 snk3 src0 src1 clk sleep ready
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_pd l_calen l_halfen l_cmpclk l_ready
-+ l_cmp l_rstn l_clk l_sleep selbias
-
-* ------------------------------------------------------------------------------
-* Logic
-* ------------------------------------------------------------------------------
-* The vectors follow sar_cosim, most significant bit first.
-
-AIN  [l_cmp l_sleep l_rstn l_clk] [d_cmp d_sleep d_rstn d_clk] to_logic
-.model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
-
-ASAR [d_cmp d_sleep d_rstn d_clk]
-+    [d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+    null sar_logic
-.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
-
-AOUT [d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+    [l_cmpclk l_halfen l_calen l_pd l_ready l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0]
-+    from_logic
-.model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+.include $ROOT/benches/selbias_tb.inc
 
 * ------------------------------------------------------------------------------
 * Control
@@ -79,7 +26,7 @@ AOUT [d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_c
 .control
 set num_threads=1
 save v(rbias) v(vref) v(vdda) i(vdda) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-+    v(l_ready) v(l_halfen) v(l_calen) v(l_rstn) v(l_cmpclk)
++    v(l_ready) v(l_halfen) v(l_calen) v(l_rstn) v(l_pd)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
 tran 10n 70u 0 20n uic
 write powerup.raw

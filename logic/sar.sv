@@ -3,7 +3,7 @@
 // =============================================================================
 
 module sar #(
-    parameter logic [6:0] D0 = 7'd56
+    parameter logic [6:0] D0 = 7'd54
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -21,7 +21,7 @@ THRESHOLD = VDDD / 2
 PERIOD = 1e-6
 EDGE_TOLERANCE = 50e-9
 
-RESET_CODE = 56
+RESET_CODE = 54
 SEARCH_START_CODE = 64
 
 # Rising clk edges counted from the release of rst_n

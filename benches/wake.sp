@@ -1,0 +1,36 @@
+selbias wake: calibration, 30 us asleep with the code held, wake
+
+* ==============================================================================
+* wake.sp : output settling after sleep
+* ==============================================================================
+
+.param rbias = 60e3
+
+* ------------------------------------------------------------------------------
+* Supplies and sleep
+* ------------------------------------------------------------------------------
+* Sleep is requested at 55 us, after calibration at every corner, and is
+* released at 85 us.
+
+.param tramp = 10u
+.param tsleep = 55u
+.param twake = 85u
+VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
+VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
+VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5n} 0)
+
+.include $ROOT/benches/selbias_tb.inc
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(sleep_src) v(vddd) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) v(l_ready) v(l_pd)
++    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
+tran 10n 105u 0 20n uic
+write wake.raw
+.endc
+
+.end
