@@ -28,3 +28,27 @@ $(COSIM_LIB): $(COSIM_SOURCES) Makefile
 	test -f $(COSIM_DIR)/.so || { echo "vlnggen wrote no library" >&2; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 	test -f $@
+
+# ------------------------------------------------------------------------------
+# Sizing tables
+# ------------------------------------------------------------------------------
+
+.PHONY: tables
+tables:
+	python3 sizing/extract.py
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+# powerup runs one calibration at the typical corner with 60 kOhm and prints
+# the final code, the calibration time and the six output currents.
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: powerup test
+powerup: cosim
+	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
+
+test: cosim
+	python3 -m pytest -q tests
+	set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -84,6 +84,7 @@ def main():
     report.figure("error_signed_pct", worst_error)
     report.figure("bound_pct", bound)
     report.figure("cal_time_us", (result["ready"] - RAMP * VDD_MIN / vdd) * 1e6)
+    report.figure("ready_us", result["ready"] * 1e6)
     report.figure("idd_ua", supply * 1e6)
     for name in OUTPUTS:
         report.figure(f"{name[1:]}_ua", currents[name] * 1e6)

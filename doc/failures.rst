@@ -1,0 +1,78 @@
+.. =============================================================================
+.. failures.rst : design failures met while building selbias
+.. =============================================================================
+
+Design failures
+===============
+
+Each entry gives a failure met on the schematic, its cause and its fix. The
+runs are ``signoff sim`` runs of the named bench unless stated otherwise.
+
+1. Reference cascode bias waited for the loop
+---------------------------------------------
+
+The first reference biased its NMOS cascodes and VBPC from branches that only
+conduct once the loop runs. From all nodes at zero the cascodes stayed off, so
+the start-up current had no path and the reference stayed at zero current.
+The start-up now pulls VBP low directly, which turns on the PMOS legs and the
+diode that feeds the cascode bias, and the VBPC feed is a mirror of the NMOS
+cascode diode.
+
+2. Start-up transistor too weak against the larger M1
+-----------------------------------------------------
+
+After M1 was widened for gm/ID 25, the NMOS that pulls the start-up node low
+(XMS2) no longer beat the always-on pull-up, so the start-up kept injecting
+into the running loop. Widening XMS2 to 20 um fixed the typical corner, but at
+85 C its leakage then matched the pull-up before the loop ran, and at the fast
+corner the reference started only at the end of the ramp. XMS2 is now 10 um by
+1 um, which releases the start-up at every corner and leaves it strong enough
+to start mid-ramp (startup bench, 7.9 us at the fast corner).
+
+3. Reference spread wider than planned
+--------------------------------------
+
+The plan expected a spread of 3.4 from slow to fast. The master current at
+code 64 came out at 6.70, 11.73 and 25.6 uA at the slow, typical and fast
+corners (DC runs of the reference, DAC and bank), a spread of 3.8. RS was set
+so that the highest needed code, at the slow corner with 48 kOhm, lands near
+120 (powerup bench, code 120). The lowest code is then 20 at the fast corner
+with 72 kOhm, where one step is 5% rather than the planned 4.2%.
+
+4. Sleep current over its limit
+-------------------------------
+
+The first sleep run at the fast corner drew 226 nA against 200 nA. A split of
+the supply current by block showed 43 nA in the interface inverters, 56 nA in
+the bank and 41 nA in the DAC. Long NMOS devices in this kit leak about 12 nA
+per um of width at 85 C whatever their length, and minimum-length PMOS devices
+about 4 nA per um. Three changes brought the run to 121 nA: a third off device
+(a short NMOS switch) in the NMOS copy that feeds the bank's PMOS input diode,
+short PMOS-off switches in the bank's bias taps, and 0.2 um PMOS devices in
+every interface inverter and DAC bit driver.
+
+5. Start-up device alone under the pulled-up VBP
+------------------------------------------------
+
+In sleep the start-up device that pulls VBP low had VBP at VDDA on its drain
+and was the only off device in that path, so it leaked 12 nA at the fast
+corner. A series NMOS gated by PDB now keeps two off devices in that path.
+
+6. Sinks sit below the calibration copy
+---------------------------------------
+
+The calibration copy's drain sits near 0.6 V and its NMOS copy near 0.7 V,
+while the sinks sit at 0.35 V, so the sinks carry 0.5% to 0.9% less than the
+copy (powerup bench, all corners). This is the systematic copy error of the
+accuracy budget, whose share is 0.5%, and it is left open.
+
+7. Measurement slips
+--------------------
+
+An AC run with ``ac lin 2`` gave a single point, so no response could be read
+from it, and the loop bench sweeps by decades. A ``write`` of vectors from two
+plots renamed them, so each analysis writes its own raw file or its own plot.
+An ASCII raw file cut inside its last number still parsed, so the reader now
+checks the point count of every variable. ngspice writes no point at time zero
+after ``uic``, so a settling time counted from zero adds back the first
+sample's time.
