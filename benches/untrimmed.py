@@ -1,0 +1,44 @@
+# ==============================================================================
+# untrimmed.py : output error and drift at the reset code
+# ==============================================================================
+
+from benches.copy_ratio import SINKS, VREF, check_state, load_plots, needed_code, output_current, plot_code
+from measure import report
+from measure.signals import MeasureError
+
+NOMINAL_RBIAS = 60e3
+RBIAS_VALUES = {"code_48k": 48e3, "code_60k": 60e3, "code_72k": 72e3}
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def drift(cold, room, hot):
+    if not room > 0:
+        raise MeasureError(f"the sink carries {room:g} A at 27 C")
+    return 100 * (hot - cold) / room
+
+
+def main():
+    corner_plot, master_plot, cold_plot, room_plot, hot_plot = load_plots("untrimmed.raw", 5)
+
+    reset_code = plot_code(corner_plot)
+    if reset_code in (0, 64):
+        raise MeasureError(f"plot 0 ran code {reset_code}, which cannot be the reset code")
+    check_state(corner_plot, 0, reset_code)
+    check_state(master_plot, 1, 64)
+    for index, plot in enumerate((cold_plot, room_plot, hot_plot), start=2):
+        check_state(plot, index, reset_code)
+
+    untrimmed = output_current(corner_plot, SINKS[0])
+    master = output_current(master_plot, SINKS[0])
+    report.figure("error_pct", 100 * (untrimmed / (VREF / NOMINAL_RBIAS) - 1))
+    report.figure("drift_pct", drift(*(output_current(plot, SINKS[0]) for plot in (cold_plot, room_plot, hot_plot))))
+    for name, rbias in RBIAS_VALUES.items():
+        report.figure(name, round(needed_code(master, rbias), 2))
+    report.figure("i0_ua", master * 1e6)
+
+
+if __name__ == "__main__":
+    report.run(main)
