@@ -5,55 +5,67 @@
 .subckt comparator VDDA VSS INP INN CMPCLK CMP
 
 * CMPCLK buffer
-XMCN1  clkb   CMPCLK VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMCP1  clkb   CMPCLK VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMCN2  clk    clkb   VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.384p ad=0.384p ps=2.56u pd=2.56u
-XMCP2  clk    clkb   VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.13u ng=1 as=0.768p ad=0.768p ps=4.16u pd=4.16u
+* PMOS devices outside the latch core are 0.5 um long, which cuts their
+* leakage at 85 C about tenfold against minimum length.
+XMCN1  clkb   CMPCLK VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMCP1  clkb   CMPCLK VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XMCN2  clk    clkb   VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMCP2  clk    clkb   VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
 
 * Tail
-XMT    tail   clk    VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.24p  ad=0.24p  ps=1.96u pd=1.96u
+XMT    tail   clk    VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 
 * Reference input network
 * INN gets the same source impedance as the RBIAS pin (60 kohm, 2 pF and its
-* wire), so kickback dips both gates alike and leaves no systematic offset.
+* wire), so kickback dips both gates nearly alike. The replica moves with the
+* MIM and rhigh corners and the pin does not, which leaves a systematic offset
+* of a few millivolts.
 XRREF  INN    innf   VSS          rhigh        w=0.5u  l=18u
 XCREF  innf   VSS                 cap_cmim     w=39u   l=39u
 
 * Input pair
-XMIP   dp     INP    tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=5.76p  ad=5.76p  ps=24.96u pd=24.96u
-XMIN   dn     innf   tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=5.76p  ad=5.76p  ps=24.96u pd=24.96u
+XMIP   dp     INP    tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=4.08p   ad=4.08p   ps=24.7u   pd=24.7u
+XMIN   dn     innf   tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=4.08p   ad=4.08p   ps=24.7u   pd=24.7u
 
 * Cross-coupled latch
-XMLNP  outp   outn   dp     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.96p  ad=0.96p  ps=4.96u pd=4.96u
-XMLNN  outn   outp   dn     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.96p  ad=0.96p  ps=4.96u pd=4.96u
-XMLPP  outp   outn   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.96p  ad=0.96p  ps=4.96u pd=4.96u
-XMLPN  outn   outp   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.96p  ad=0.96p  ps=4.96u pd=4.96u
+XMLNP  outp   outn   dp     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XMLNN  outn   outp   dn     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XMLPP  outp   outn   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XMLPN  outn   outp   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
 
 * Reset switches
-XMRP   outp   clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.24p  ad=0.24p  ps=1.96u pd=1.96u
-XMRN   outn   clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.24p  ad=0.24p  ps=1.96u pd=1.96u
-XMRDP  dp     clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.24p  ad=0.24p  ps=1.96u pd=1.96u
-XMRDN  dn     clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.24p  ad=0.24p  ps=1.96u pd=1.96u
+XMRP   outp   clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMRN   outn   clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMRDP  dp     clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMRDN  dn     clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+
+* Output inverters
+* They give outp and outn equal loads whatever the latch holds, so the last
+* decision leaves no imbalance for the next one.
+XMAN1  setp   outp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMAP1  setp   outp   VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XMAN2  setn   outn   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMAP2  setn   outn   VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * SR latch
-XMSN1  q      outn   sq     VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMSN2  sq     qb     VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMSP1  q      outn   VDDA   VDDA  sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.192p ad=0.192p ps=1.76u pd=1.76u
-XMSP2  q      qb     VDDA   VDDA  sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.192p ad=0.192p ps=1.76u pd=1.76u
-XMSN3  qb     outp   sqb    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMSN4  sqb    q      VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMSP3  qb     outp   VDDA   VDDA  sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.192p ad=0.192p ps=1.76u pd=1.76u
-XMSP4  qb     q      VDDA   VDDA  sg13_lv_pmos w=0.4u  l=0.13u ng=1 as=0.192p ad=0.192p ps=1.76u pd=1.76u
+XMSN1  q      setp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMSN2  q      qb     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMSP1  sq     setp   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
+XMSP2  q      qb     sq     VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
+XMSN3  qb     setn   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMSN4  qb     q      VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMSP3  sqb    setn   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
+XMSP4  qb     q      sqb    VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 
 * CMP buffer
-XMON1  cmpb   q      VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMOP1  cmpb   q      VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMON2  CMP    cmpb   VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMOP2  CMP    cmpb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.576p ad=0.576p ps=3.36u pd=3.36u
+XMON1  cmpb   q      VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMOP1  cmpb   q      VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XMON2  CMP    cmpb   VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XMOP2  CMP    cmpb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 
 * Balancing load on qb
-XMDN   qbl    qb     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMDP   qbl    qb     VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
+XMDN   qbl    qb     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMDP   qbl    qb     VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Wire loads, estimated
 CWCLK  clk    VSS    5f

@@ -1,60 +1,103 @@
-* comp_trip : comparator trip point against VREF, slow input ramp
+selbias comp_trip: comparator trip point against VREF, found by bisection
+
 * ==============================================================================
-* comp_trip.sp : comparator trip point, slow input ramp
+* comp_trip.sp : comparator trip point against VREF by bisection
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Stimulus
+* Inputs
 * ------------------------------------------------------------------------------
-* INP climbs 0.1 mV per clock cycle from VREF - 20 mV, after 5 settling cycles.
-* The clock stops after the ramp so the idle current can be read at the end.
+* INP sits at vref + vin for each trial, through the RBIAS pin's impedance. A
+* trial runs three clock cycles from its operating point, and the control block
+* halves the window around the trip point after each one. The first decision
+* of a trial is made without the kickback of an earlier cycle, so only the
+* later two count.
 
-.param vref      = 0.6
-.param span      = 20m
-.param cycles    = 400
-.param lead      = 5
-.param period    = 1u
-.param ramp_start = {lead*period}
-.param ramp_stop = {(lead+cycles)*period}
-.param first_edge = 0.5u
-.param stop_time = {(lead+cycles+11)*period}
+.param vref = 0.6
+.param vin  = 0
 
-* Supply, with the comparator's own current sensed apart
-VDDA   vdda   0      {vdd}
-VIDD   vdda   vddc   0
+VDDA   vdda     0        {vdd}
 
-* Clock, 5 ns edges through 1 kohm into the driving inverter
-VCLK   clksrc 0      pulse({vdd} 0 {first_edge} 5n 5n 495n {period} {lead+cycles+1})
-RCLK   clksrc clkin  1k
-XMDN   cmpclk clkin  0      0     sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMDP   cmpclk clkin  vdda   vdda  sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.576p ad=0.576p ps=3.36u pd=3.36u
+VINP   inp_src  0        {vref + vin}
+RINP   inp_src  inp      60k
+CINP   inp      0        2p
+CWINP  inp      0        0.1p
 
-* VREF through 1 kohm with 1 pF on the pin
-VREF   vrefsrc 0     {vref}
-RREF   vrefsrc inn   1k
-CREF   inn    0      1p
+VREFS  vref_src 0        {vref}
+RREF   vref_src inn      1k
+CREF   inn      0        1p
+CWREF  inn      0        50f
 
-* INP ramp through the pin impedance, 60 kohm with 2 pF and the wire
-VINP   inpsrc 0      pwl(0 {vref-span} {ramp_start} {vref-span} {ramp_stop} {vref+span})
-RINP   inpsrc inp    60k
-CINP   inp    0      2p
-CWINP  inp    0      0.3p
+* CMPCLK, rising at 0.5 us, 1.5 us and 2.5 us
+VCLK   clk_src  0        PULSE({vddd} 0 0.5u 5n 5n 495n 1u)
+RCLK   clk_src  clk_in   1k
+XICK   vdda     0        clk_in cmpclk iface_inv
 
 * ------------------------------------------------------------------------------
 * Comparator and its load
 * ------------------------------------------------------------------------------
 
-XDUT   vddc   0      inp    inn    cmpclk cmp   comparator
-XMLN   cmpl   cmp    0      0     sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMLP   cmpl   cmp    vdda   vdda  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.288p ad=0.288p ps=2.16u pd=2.16u
+XDUT   vdda     0        inp    inn    cmpclk cmp    comparator
+XLOAD  vdda     0        cmp    cmp_n  iface_inv
 
-.tran 10n {stop_time} 0 50n
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+* reltol is tightened for this deck because at the project's 1e-4 some mismatch
+* samples abort with a time step too small at the first clock edge.
+
+.option reltol=1e-5
+
+* The first two trials sit at the window's edges, +-40 mV, and check the
+* polarity. Twelve halvings then leave a bracket of 0.02 mV.
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(xdut.innf) v(cmpclk) v(cmp) v(vdda) i(vidd)
-run
-write comp_trip.raw
+set probes = ( v(inp) v(inp_src) v(inn) v(vref_src) v(cmpclk) v(cmp) v(vdda) )
+
+* Window edges
+setplot const
+let low  = -40m
+let high = 40m
+
+alterparam vin = $&low
+reset
+save $probes
+tran 2n 2.9u 0 10n
+write comp_trip.raw $probes
+set appendwrite
+
+alterparam vin = $&high
+reset
+save $probes
+tran 2n 2.9u 0 10n
+write comp_trip.raw $probes
+
+* Bisection
+* The bounds live in the const plot, which every new run leaves in place. CMP
+* high means INP below VREF, so the trip point then lies above the trial.
+setplot const
+let count = 0
+while count lt 12
+  setplot const
+  let middle = (low + high) / 2
+  alterparam vin = $&middle
+  reset
+  save $probes
+  tran 2n 2.9u 0 10n
+  write comp_trip.raw $probes
+  let last = length(v(cmp)) - 1
+  let below = v(cmp)[last] gt v(vdda)[last] / 2
+  set trial = $curplot
+  setplot const
+  let flag = {$trial}.below
+  if flag
+    let low = middle
+  else
+    let high = middle
+  end
+  let count = count + 1
+end
 .endc
 
 .end
