@@ -1,0 +1,125 @@
+.. =============================================================================
+.. design_review.rst : findings of the plan review and their coverage
+.. =============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design, and a second reading of the plan and the
+specification followed. Every finding below held for the plan, was fixed in
+the design or its measurement, and is covered by the test or run named in the
+last column. Runs are benches of ``signoff run signoff/selbias.toml``, whose
+rows give the figures, and tests are pytest cases under ``tests/``.
+
+The following table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The bank's cascode bias fed from the untrimmed reference grows 3.4
+       times from slow to fast and pushes the output cascodes into triode at
+       the fast corner, so calibration makes ICAL exact and the outputs land
+       3% to 8% low.
+     - serious
+     - The cascode-bias diodes are fed from quarter-unit taps of the master.
+       The knee of every output is measured at the trimmed code.
+     - bench ``knee``, rows ``sink_knee`` and ``source_knee`` (48 kOhm and
+       72 kOhm at every corner, so fast with 72 kOhm and slow with 48 kOhm)
+   * - DR-2
+     - With the half-LSB sink on, a perfect search leaves the pin up to 1 LSB
+       below VREF, so a 0.5 mV comparator error fails the 1 LSB row.
+     - serious
+     - A verify cycle at the final code with the half-LSB sink off follows
+       bit 0, and loop_error_lsb is read at its end.
+     - rows ``function_typical`` and ``function``;
+       ``test_powerup_without_verify_cycle_fails`` and the cosimulation test
+       ``test_sar_cosim.py``
+   * - DR-3
+     - At the slow corner the ramp ends at 1.08 V, so a crossing of the node
+       is not found.
+     - moderate
+     - The start instant is 10 us x 1.08 V/vdd, from the source definition.
+     - row ``cal_time``; ``test_powerup_known_answer``
+   * - DR-4
+     - vlnggen names its library after a .v argument, so a build from .sv
+       files writes a library with an empty name.
+     - moderate
+     - The build rule renames the library to a fixed name and fails if it is
+       missing.
+     - ``make cosim``; every full-circuit bench and ``test_sar_cosim.py``
+   * - DR-5
+     - A POR capacitor charged by the reference is not cleared by a supply
+       drop, so RSTN never falls on the next ramp.
+     - serious
+     - The capacitor runs from VDDA to the trigger input and an NMOS copy of
+       the reference discharges the node.
+     - bench ``por_cycle``, project row ``por_reset_after_drop``
+   * - DR-6
+     - With M2's drain uncascoded the reference alone takes 12%/V to 16%/V of
+       the 20%/V supply sensitivity.
+     - serious
+     - Low-voltage NMOS cascodes sit on M1 and M2.
+     - row ``supply_sens``
+   * - DR-7
+     - In sleep M2 alone stands behind the pulled-up VBP and leaks 180 nA to
+       360 nA at the fast corner.
+     - serious
+     - Every leg whose drain is pulled up keeps a second off device.
+     - row ``sleep_current``
+   * - DR-8
+     - In moderate inversion the spread is about 3.7, so the needed codes run
+       from 20.5 to 123 and the accuracy budget reaches 7.07%.
+     - serious
+     - M1 and M2 run at gm/ID 25 or more and I0 is set from the corner runs.
+       The spread still came out at 3.8 (failure note 3), so the lowest code
+       is 21.
+     - bench ``untrimmed`` (the code needed at each corner and RBIAS), rows
+       ``untrimmed_spread`` and ``trim_bound``
+
+The following table lists the findings of the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - The accuracy goal counts rounding only where the nine nominal runs
+       land, so a mismatch shift of the ideal code or a dead half-LSB sink can
+       hide an error above 8%.
+     - serious
+     - A project row takes half a step of the final code plus the largest
+       output distance from the verified pin current, and a goal adds the
+       mismatch terms to it. Another row holds the half-LSB current to 0.4 to
+       0.6 of a step.
+     - rows ``trim_bound`` and ``half_lsb``, goal ``bound_with_mismatch_pct``
+   * - DR-10
+     - copy_ratio at code 64 measures mismatch at 22 uA where the trimmed
+       outputs carry 8.3 uA at the fast corner, and at 6.6 uA where they carry
+       12.5 uA at the slow corner.
+     - serious
+     - The bench finds the corner's own codes for 48 kOhm and 72 kOhm and
+       reports the larger error of the two.
+     - rows ``copy_ratio_sink`` and ``copy_ratio_source`` (20 samples)
+   * - DR-11
+     - A short supply loss during sleep leaves about 0.35 V on the POR
+       capacitor, so the node stays below the trigger threshold on the next
+       ramp and reset is never asserted.
+     - serious
+     - See the POR section of the datasheet.
+     - bench ``por_cycle`` asleep and awake with drops of 1 us to 100 us, row
+       ``por_reset_after_drop``
