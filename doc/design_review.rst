@@ -120,6 +120,9 @@ The following table lists the findings of the second reading.
        capacitor, so the node stays below the trigger threshold on the next
        ramp and reset is never asserted.
      - serious
-     - See the POR section of the datasheet.
+     - A supply-loss clear is added. A small capacitor charged from VDDA
+       through an NMOS holds its charge when VDDA collapses, and the inverter
+       that it supplies then turns on a bridge that empties the timing
+       capacitor and pulls the trigger low.
      - bench ``por_cycle`` asleep and awake with drops of 1 us to 100 us, row
        ``por_reset_after_drop``

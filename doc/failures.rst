@@ -61,12 +61,66 @@ corner. A series NMOS gated by PDB now keeps two off devices in that path.
 6. Sinks sit below the calibration copy
 ---------------------------------------
 
-The calibration copy's drain sits near 0.6 V and its NMOS copy near 0.7 V,
-while the sinks sit at 0.35 V, so the sinks carry 0.5% to 0.9% less than the
-copy (powerup bench, all corners). This is the systematic copy error of the
-accuracy budget, whose share is 0.5%, and it is left open.
+The calibration copy's drain sits near 0.6 V and its NMOS copy between 0.55 V
+and 0.92 V, while the sinks sit at 0.35 V, so the sinks carry 0.14% to 0.86%
+less than the copy (copy_ratio bench, slow to fast, nominal devices). The
+accuracy budget gives this systematic error 0.5%, which the fast corner
+exceeds, and it is left open.
 
-7. Measurement slips
+7. Sink in triode at the slow corner
+------------------------------------
+
+With 72 kOhm at the slow corner the first NMOS unit (14 um by 6 um) ran at a
+VDS of 0.136 V against its saturation voltage of 0.150 V, so the sink lost
+1.1% between 0.6 V and 0.35 V and its compliance margin was -17 mV (knee
+bench). The units are now 28 um by 6 um and the quarter-unit taps 7 um by
+6 um, which lowers the overdrive, and every knee margin is at least 31 mV.
+
+8. POR missed a short supply loss in sleep
+------------------------------------------
+
+With the plan's capacitor, trigger and keeper, por_cycle asleep at the slow
+corner gave no reset at all after drops of 1 us and 10 us. In sleep the
+reference is off, the node was clamped near -0.3 V during the drop, so the
+capacitor kept about 0.3 V, and the node came back below the trigger threshold
+while the keeper held it down. A supply-loss clear now empties the capacitor
+and pulls the trigger low whenever VDDA falls below about half of a held
+node, and every drop from 1 us to 100 us, awake or asleep, gives at least
+6.9 us of reset.
+
+9. POR delay spread and static current
+--------------------------------------
+
+IPOR spreads 4.8 to 1 from slow to fast (0.16 uA to 0.77 uA), which the plain
+trigger turned into a 6 to 1 spread of the delay. The trigger now releases at
+an NMOS threshold plus a diode drop, which moves with the corner the other way,
+and the delay runs 3.5 us to 8.7 us. A first feedback device of that trigger
+fed the diode and drew 30 uA once reset was released, and the trigger output
+held 0.45 V through a drop. The feedback now acts on the trigger output, and
+the clear also pulls the trigger low.
+
+10. Comparator remembered its last decision
+-------------------------------------------
+
+The NAND latch loaded outp and outn differently by its state, so the trip
+point moved by about 5 mV with the previous decision and with the solver's
+step. An inverter on each latch output now feeds a NOR latch, so both sides
+see equal loads, and the trip point agrees within 0.02 mV between a 10 ns step
+at reltol 1e-4 and a 1 ns step at reltol 1e-6.
+
+11. Simulator and bench slips
+-----------------------------
+
+One of 20 comparator samples stopped with 'timestep too small' at the first
+clock edge, so comp_trip runs at reltol 1e-5. A ``reset`` after
+``alterparam`` drops the save list, so the DC benches give their save list
+again after each reset. signoff reads a parameter expression only up to its
+first space, so a deck that used ``{rbias}`` inside a spaced expression was
+reported as not using it, and the target now has its own parameter. Sweeping
+a sink and a source in one run left the other output unsettled, so the knee
+bench sweeps them in separate runs.
+
+12. Measurement slips
 --------------------
 
 An AC run with ``ac lin 2`` gave a single point, so no response could be read
