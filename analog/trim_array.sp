@@ -177,4 +177,14 @@ XUD_21   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.4
 XUD_22   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
 XUD_23   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
 
+* Wire loads, estimated
+CWU0     U0       VDDA     21f
+CWU1     U1       VDDA     22f
+CWU2     U2       VDDA     24f
+CWU3     U3       VDDA     28f
+CWU4     U4       VDDA     36f
+CWU5     U5       VDDA     52f
+CWU6     U6       VDDA     84f
+CWUH     UH       VDDA     20f
+
 .ends trim_array

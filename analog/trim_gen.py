@@ -59,6 +59,13 @@ def array_lines():
     lines += ["", "* Dummies, off"]
     for index in range(DUMMIES):
         lines.append(mos(f"XUD_{index}", "VDDA", "VDDA", "VDDA", "VDDA", "pmos", UNIT_W, UNIT_L))
+
+    # A common-centroid group spreads over the array, so its drain line grows
+    # with its unit count, taken as 20 fF plus 1 fF a unit.
+    lines += ["", "* Wire loads, estimated"]
+    for bit in range(BITS):
+        lines.append(f"CWU{bit:<5} U{bit:<7} VDDA     {20 + 2 ** bit}f")
+    lines.append(f"CWUH     UH       VDDA     20f")
     lines += ["", ".ends trim_array", ""]
     return lines
 
