@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.sp : StrongARM comparator with SR latch
+* comparator.sp : pulsed StrongARM comparator with SR latch
 * ==============================================================================
 
 .subckt comparator VDDA VSS INP INN CMPCLK CMP
@@ -9,17 +9,17 @@
 * leakage at 85 C about tenfold against minimum length.
 XMCN1  clkb   CMPCLK VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XMCP1  clkb   CMPCLK VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XMCN2  clk    clkb   VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
-XMCP2  clk    clkb   VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
+
+* Clock driver
+XMCN2  clk    pulseb VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMCP2  clk    pulseb VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
 
 * Tail
 XMT    tail   clk    VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 
 * Reference input network
 * INN gets the same source impedance as the RBIAS pin (60 kohm, 2 pF and its
-* wire), so kickback dips both gates nearly alike. The replica moves with the
-* MIM and rhigh corners and the pin does not, which leaves a systematic offset
-* of a few millivolts.
+* wire), so what is left of the kickback decays alike on both gates.
 XRREF  INN    innf   VSS          rhigh        w=0.5u  l=18u
 XCREF  innf   VSS                 cap_cmim     w=39u   l=39u
 
@@ -66,6 +66,37 @@ XMOP2  CMP    cmpb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  a
 * Balancing load on qb
 XMDN   qbl    qb     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XMDP   qbl    qb     VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+
+* The pulse and kick devices follow the core, so adding or resizing them leaves
+* the mismatch draws of the core devices unchanged.
+
+* Evaluation pulse delay
+* The latch evaluates for 60 ns (fast) to 128 ns (slow) after the rising edge
+* of CMPCLK and then resets, so the reset kick on INP has more than 850 ns to
+* decay before the next decision. The delay node falls, so the inverter's
+* threshold, lowest against VDDA at the fast corner, stretches the pulse there
+* and offsets part of the rhigh and MIM spread.
+XRDL   clkb   delay  VSS          rhigh        w=0.5u  l=73u
+XCDL   delay  VSS                 cap_cmim     w=18u   l=18u
+XMDLN  delayb delay  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMDLP  delayb delay  VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+
+* Pulse gate
+XMGN1  pulse  clkb   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMGN2  pulse  delayb VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMGP1  gate   clkb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
+XMGP2  pulse  delayb gate   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
+XMPN   pulseb pulse  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMPP   pulseb pulse  VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+
+* Kick cancellation
+* The dummies' channels empty as clk rises while the pair's channels fill, and
+* the reverse at reset, so little charge leaves the gates at either edge. The
+* MIM replica then matches the pin without its 10% corner showing as offset.
+* Their area is a fifth of an input device, where the trip point stays within
+* 0.1 mV of VREF at every corner for pin capacitances of 1.9 pF to 2.3 pF.
+XMKP   clk    INP    clk    VSS   sg13_lv_nmos w=2.4u  l=2u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u
+XMKN   clk    innf   clk    VSS   sg13_lv_nmos w=2.4u  l=2u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u
 
 * Wire loads, estimated
 CWCLK  clk    VSS    5f

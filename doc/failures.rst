@@ -108,7 +108,25 @@ step. An inverter on each latch output now feeds a NOR latch, so both sides
 see equal loads, and the trip point agrees within 0.02 mV between a 10 ns step
 at reltol 1e-4 and a 1 ns step at reltol 1e-6.
 
-11. Simulator and bench slips
+11. Comparator offset from its own kickback
+--------------------------------------------
+
+The comparator reset on the falling edge of CMPCLK, 500 ns before the next
+decision, and that reset kick on the RBIAS pin left about 1 mV at the next
+decision. The on-chip replica of the pin's impedance on INN moves with the
+rhigh and MIM corners while the pin does not, so the trip point carried +0.87,
++2.85 and -1.16 mV at the typical, slow and fast corners, and the SAR at the
+slow corner with 72 kOhm kept a bit with the pin 2.4 mV above VREF
+(loop_error_lsb 0.81). The latch now evaluates on an internal pulse of 60 ns
+to 128 ns, timed by an rhigh resistor and a MIM capacitor on a falling node so
+that the inverter threshold offsets the passive spread (a rising node gave 54
+ns to 172 ns). The pulse alone still left up to 1.2 mV from the evaluation
+kick, which the replica divides differently from the pin, so two NMOS dummies
+of a fifth of an input device, clocked against the pair, cancel it. The trip
+point is now within 0.05 mV of VREF at every corner (comp_trip bench) and the
+slow, 72 kOhm calibration reads 0.41 LSB.
+
+12. Simulator and bench slips
 -----------------------------
 
 One of 20 comparator samples stopped with 'timestep too small' at the first
