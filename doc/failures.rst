@@ -138,7 +138,7 @@ reported as not using it, and the target now has its own parameter. Sweeping
 a sink and a source in one run left the other output unsettled, so the knee
 bench sweeps them in separate runs.
 
-12. Measurement slips
+13. Measurement slips
 --------------------
 
 An AC run with ``ac lin 2`` gave a single point, so no response could be read
