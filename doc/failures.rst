@@ -109,7 +109,7 @@ see equal loads, and the trip point agrees within 0.02 mV between a 10 ns step
 at reltol 1e-4 and a 1 ns step at reltol 1e-6.
 
 11. Comparator offset from its own kickback
---------------------------------------------
+-------------------------------------------
 
 The comparator reset on the falling edge of CMPCLK, 500 ns before the next
 decision, and that reset kick on the RBIAS pin left about 1 mV at the next
@@ -139,7 +139,7 @@ a sink and a source in one run left the other output unsettled, so the knee
 bench sweeps them in separate runs.
 
 13. Measurement slips
---------------------
+---------------------
 
 An AC run with ``ac lin 2`` gave a single point, so no response could be read
 from it, and the loop bench sweeps by decades. A ``write`` of vectors from two
