@@ -2,13 +2,12 @@
 # test_comp_trip.py : trip point and kickback of the comp_trip post script
 # ==============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from synthetic import figures, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "comp_trip"
@@ -82,19 +81,7 @@ def case(name, trials, points=None):
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "benches.comp_trip"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        values[name] = float(value)
-    return values
+    return run_post("comp_trip", folder)
 
 
 # The trip lies between 1.22 mV and 1.28 mV. The first decision of a trial is

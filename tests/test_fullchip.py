@@ -3,15 +3,11 @@
 # ==============================================================================
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from synthetic import figures, run_post, write_raw
 
 VDD = 1.2
 VDDD = 1.2
@@ -25,26 +21,10 @@ OUTPUTS = ["vsnk0", "vsnk1", "vsnk2", "vsnk3", "vsrc0", "vsrc1"]
 # Synthetic runs
 # ==============================================================================
 
-def write_raw(path, columns, points=None):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
-    header = [
-        "Title: synthetic whole circuit",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(rows) if points is None else points}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    header.append("Binary:")
-    path.write_bytes(("\n".join(header) + "\n").encode() + rows.astype("<f8").tobytes())
-
-
 def write_run(folder, raw_name, columns, points=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(f"synthetic\n.param vdd={VDD}\n.param vddd={VDDD}\n.param rbias={RBIAS}\n")
-    write_raw(folder / raw_name, columns, points)
+    write_raw(folder / raw_name, columns, "synthetic whole circuit", points)
     return folder
 
 
@@ -61,19 +41,7 @@ def code_columns(time, code, at=0.0):
 
 
 def post(bench, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        values[name] = float(value)
-    return values
+    return run_post(bench, folder, SIGNOFF_VDD=str(VDD))
 
 
 # ==============================================================================

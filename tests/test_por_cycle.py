@@ -2,13 +2,12 @@
 # test_por_cycle.py : reset lengths of the por_cycle post script
 # ==============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from synthetic import figures, run_post, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "por_cycle"
@@ -49,44 +48,14 @@ def columns(reset=RELEASE):
     }
 
 
-def write_raw(path, data, points=None):
-    names = list(data)
-    rows = np.column_stack([np.asarray(data[name], dtype="<f8") for name in names])
-    header = [
-        "Title: synthetic por_cycle",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(rows) if points is None else points}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header.append("Binary:")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_bytes(("\n".join(header) + "\n").encode() + rows.tobytes())
-    return path
-
-
 def case(name, data, points=None):
     folder = CASES / name
-    write_raw(folder / "por_cycle.raw", data, points)
+    write_raw(folder / "por_cycle.raw", data, "synthetic por_cycle", points)
     return folder
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "benches.por_cycle"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        values[name] = float(value)
-    return values
+    return run_post("por_cycle", folder)
 
 
 # ==============================================================================

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from synthetic import figures, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ref_loop"
@@ -86,19 +85,7 @@ def case(name, frequency, plots=2, points=None):
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "benches.ref_loop"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        values[name] = float(value)
-    return values
+    return run_post("ref_loop", folder)
 
 
 def sweep(points_per_decade):

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from synthetic import figures, run_post, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "startup"
@@ -21,25 +20,6 @@ INJECTION = 15e-9
 DELAY = 5e-6
 TAU = 1e-6
 STOP = 40e-6
-
-
-def write_raw(path, columns, points=None):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
-    header = [
-        "Title: synthetic start-up",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(rows) if points is None else points}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'current'}"
-               for index, name in enumerate(names)]
-    header.append("Binary:")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_bytes(("\n".join(header) + "\n").encode() + rows.astype("<f8").tobytes())
-    return path
 
 
 def trace(shape, points=8001):
@@ -55,24 +35,12 @@ def trace(shape, points=8001):
 
 def case(name, columns, points=None):
     folder = CASES / name
-    write_raw(folder / "startup.raw", columns, points)
+    write_raw(folder / "startup.raw", columns, "synthetic start-up", points, kind="current")
     return folder
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "benches.startup"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        values[name] = float(value)
-    return values
+    return run_post("startup", folder)
 
 
 # ==============================================================================
