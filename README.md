@@ -85,7 +85,7 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy and pytest from PyPI into build/venv), builds the co-simulation library and the tables, runs `make test` and prints `signoff/pending`. Its measured wall time on 8 cores was 7 minutes 50 seconds (471 s from its own clock), in a fresh clone with an empty HOME.
+`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy and pytest from PyPI into build/venv), builds the co-simulation library and the tables, runs `make test` and prints `signoff/pending`. Its measured wall time on 8 cores was 7 minutes 24 seconds (444 s from its own clock), in a fresh clone with an empty HOME.
 
 ## 4 Sign-off
 
