@@ -13,13 +13,13 @@
 XMPA   pa     VBP    VDDA  VDDA  sg13_lv_pmos w=20.16u l=10u ng=16 as=4.21p ad=3.83p ps=29.4u pd=26.2u   ; 16 units, IREF = 16 IUNIT
 XMPCA  VBN    VBPC   pa    VDDA  sg13_lv_pmos w=9.94u  l=1u  ng=1  as=3.38p ad=3.38p ps=20.6u pd=20.6u   ; cascode, gm/ID 18
 XMNCA  VBN    vbnc   na    VSS   sg13_lv_nmos w=2.95u  l=1u  ng=1  as=1p    ad=1p    ps=6.58u pd=6.58u   ; cascode, gm/ID 18
-XM1    na     VBN    VSS   VSS   sg13_lv_nmos w=21.4u  l=2u  ng=4  as=5.67p ad=4.07p ps=34.2u pd=22.9u   ; gm/ID 25 at 2.9 uA
+XM1    na     VBN    VSS   VSS   sg13_lv_nmos w=42.8u  l=4u  ng=8  as=9.74p ad=8.13p ps=57.1u pd=45.8u   ; gm/ID 25 at 2.9 uA, 171 um2 for 0.2 mV of VT mismatch
 
 XMPB   pb     VBP    VDDA  VDDA  sg13_lv_pmos w=20.16u l=10u ng=16 as=4.21p ad=3.83p ps=29.4u pd=26.2u   ; 16 units
 XMPCB  VBP    VBPC   pb    VDDA  sg13_lv_pmos w=9.94u  l=1u  ng=1  as=3.38p ad=3.38p ps=20.6u pd=20.6u   ; cascode, gm/ID 18
 XMNCB  VBP    vbnc   nb    VSS   sg13_lv_nmos w=2.95u  l=1u  ng=1  as=1p    ad=1p    ps=6.58u pd=6.58u   ; cascode, gm/ID 18
-XM2    nb     VBN2   nrs   VSS   sg13_lv_nmos w=85.6u  l=2u  ng=16 as=17.9p ad=16.3p ps=103u  pd=91.7u   ; K = 4, gm/ID 28
-XRS    nrs    VSS    VSS         rhigh        w=0.5u   l=4.6u                                           ; RS about 14 kohm typical, top code 118 at slow
+XM2    nb     VBN2   nrs   VSS   sg13_lv_nmos w=171.2u l=4u  ng=32 as=34.1p ad=32.5p ps=195u  pd=183u    ; K = 4, gm/ID 28
+XRS    nrs    VSS    VSS         rhigh        w=2u     l=21.2u                                          ; RS about 14 kohm typical, 16 times the area of 0.5u/4.6u for 1% of I0
 
 * Cascode bias
 * Narrow long diodes fed from the PMOS mirror, so the bias tracks IREF and
@@ -45,7 +45,7 @@ XMPD3  VBN    PD     VSS   VSS   sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=
 XMPD4  vbnc   PD     VSS   VSS   sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POR discharge copy
-XMPOR  IPOR   VBN    VSS   VSS   sg13_lv_nmos w=2.2u   l=2u   ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; M1 / 9.7, about 0.3 uA
+XMPOR  IPOR   VBN    VSS   VSS   sg13_lv_nmos w=4.4u   l=4u   ng=1 as=1.5p   ad=1.5p   ps=9.48u pd=9.48u ; M1 / 9.7, about 0.3 uA
 
 * Wire loads, estimated
 * VBP and VBPC run across the trim array.

@@ -125,6 +125,8 @@ def main():
 
     check_state(master_plot, 0, 64)
     master = output_current(master_plot, SINKS[0])
+    report.figure("needed_48k", round(needed_code(master, 48e3), 2))
+    report.figure("needed_72k", round(needed_code(master, 72e3), 2))
     code_48k = check_trimmed(plot_48k, 1, master, 48e3)
     code_72k = check_trimmed(plot_72k, 2, master, 72e3)
     check_trimmed(halved, 3, master, 72e3, halfen=True)
