@@ -106,9 +106,9 @@ class Drawing:
 # LU.b
 # ==============================================================================
 # N+ and the substrate tie follow the kit's DRC deck. N+ is Activ not covered
-# by pSD or nSD:block (bare Activ counts, because nSD is generated), and a tie
-# is Activ under pSD, both in PWell (outside NWell and PWell:block), and a tie
-# also needs a contact on it.
+# by pSD or nSD:block, so bare Activ counts because nSD is generated. A tie is
+# Activ under pSD with a contact on it. Both lie in PWell, which is everything
+# outside NWell and PWell:block.
 
 def circle(radius):
     step = 2 * math.pi / CIRCLE_POINTS
