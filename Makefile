@@ -38,6 +38,17 @@ tables:
 	python3 sizing/extract.py
 
 # ------------------------------------------------------------------------------
+# Drawn trim array
+# ------------------------------------------------------------------------------
+# The script needs gdstk, which CI installs into build/venv.
+
+LAYOUT_PYTHON := $(firstword $(wildcard build/venv/bin/python) python3)
+
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/trim_array.py
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 # powerup runs one calibration at the typical corner with 60 kOhm and prints

@@ -4,7 +4,9 @@
 
 * Typed out by analog/trim_gen.py, do not edit by hand.
 
-.subckt trim_array VDDA VBP U0 U1 U2 U3 U4 U5 U6 UH
+* VSS is the substrate tie ring around the well, with no device on it.
+
+.subckt trim_array VDDA VSS VBP U0 U1 U2 U3 U4 U5 U6 UH
 
 * Bit 0, 1 units
 XU0_0    U0       VBP      VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u  ; unit, gm/ID 10
@@ -176,15 +178,77 @@ XUD_20   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.4
 XUD_21   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
 XUD_22   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
 XUD_23   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
-
-* Wire loads, estimated
-CWU0     U0       VDDA     21f
-CWU1     U1       VDDA     22f
-CWU2     U2       VDDA     24f
-CWU3     U3       VDDA     28f
-CWU4     U4       VDDA     36f
-CWU5     U5       VDDA     52f
-CWU6     U6       VDDA     84f
-CWUH     UH       VDDA     20f
+XUD_24   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_25   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_26   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_27   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_28   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_29   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_30   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_31   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_32   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_33   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_34   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_35   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_36   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_37   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_38   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_39   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_40   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_41   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_42   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_43   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_44   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_45   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_46   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_47   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_48   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_49   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_50   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_51   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_52   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_53   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_54   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_55   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_56   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_57   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_58   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_59   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_60   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_61   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_62   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_63   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_64   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_65   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_66   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_67   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_68   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_69   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_70   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_71   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_72   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_73   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_74   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_75   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_76   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_77   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_78   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_79   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_80   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_81   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_82   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_83   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_84   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_85   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_86   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_87   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_88   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_89   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_90   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_91   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_92   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_93   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_94   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
+XUD_95   VDDA     VDDA     VDDA     VDDA  sg13_lv_pmos w=1.26u l=10u ng=1 as=0.428p ad=0.428p ps=3.2u pd=3.2u
 
 .ends trim_array

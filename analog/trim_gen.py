@@ -24,7 +24,7 @@ BITS = 7
 UNIT_W, UNIT_L = 1.26, 10
 CASCODE_W, CASCODE_L = 0.62, 1       # per unit, same density as the reference cascode
 SWITCH_L = 0.5
-DUMMIES = 24
+DUMMIES = 96                         # the drawn array's ring and end units, 45 by 5 less 129
 
 
 def mos(name, drain, gate, source, bulk, kind, width, length, fingers=1, note=""):
@@ -46,7 +46,8 @@ def banner(name, description):
 def array_lines():
     ports = " ".join(f"U{bit}" for bit in range(BITS))
     lines = banner("trim_array.sp", "unit PMOS mirrors of the trim DAC")
-    lines.append(f".subckt trim_array VDDA VBP {ports} UH")
+    lines += ["* VSS is the substrate tie ring around the well, with no device on it.", ""]
+    lines.append(f".subckt trim_array VDDA VSS VBP {ports} UH")
     for bit in range(BITS):
         lines += ["", f"* Bit {bit}, {2 ** bit} units"]
         for index in range(2 ** bit):
@@ -59,13 +60,6 @@ def array_lines():
     lines += ["", "* Dummies, off"]
     for index in range(DUMMIES):
         lines.append(mos(f"XUD_{index}", "VDDA", "VDDA", "VDDA", "VDDA", "pmos", UNIT_W, UNIT_L))
-
-    # A common-centroid group spreads over the array, so its drain line grows
-    # with its unit count, taken as 20 fF plus 1 fF a unit.
-    lines += ["", "* Wire loads, estimated"]
-    for bit in range(BITS):
-        lines.append(f"CWU{bit:<5} U{bit:<7} VDDA     {20 + 2 ** bit}f")
-    lines.append(f"CWUH     UH       VDDA     20f")
     lines += ["", ".ends trim_array", ""]
     return lines
 
