@@ -208,6 +208,8 @@ def build():
     riser_top = {}
 
     # Units and gate ties
+    # A dummy's gate contact sits next to its source, so that it reaches the
+    # VDDA strap without crossing the VBP strap of its row.
     for (column, row), role in roles.items():
         x, y = column * PITCH_X, row * PITCH_Y
         top.add(gdstk.Reference(unit, (snap(x), snap(y))))
@@ -228,7 +230,7 @@ def build():
         for column, role in units:
             x = column * PITCH_X
             net = drain_net(role)
-            if net == "VDDA":
+            if net == "VDDA":  # down to the VDDA strap of the row below
                 box(top, METAL1, x + JOG[0], y - PITCH_Y + STRAP_HIGH - 0.1, x + JOG[1], y + DRAIN_CUT)
                 continue
             box(top, METAL1, x + JOG[0], track[net] - VIA / 2 - 0.05, x + JOG[1], y + DRAIN_CUT)
@@ -251,6 +253,8 @@ def build():
             gaps.append((x + PAD[0] - 0.35, x + PAD[1] + 0.35))
 
         # VDDA strap over the well tie
+        # The ring alone leaves the middle row more than 20 um from a well
+        # tie (LU.a), so every strap carries a tie of its own.
         box(top, ACTIV, left_inner - 0.1, y + TIE_LOW, right_inner + 0.1, y + STRAP_HIGH)
         edges = [left_inner - 0.1] + [edge for gap in gaps for edge in gap] + [right_inner + 0.1]
         for start, end in zip(edges[::2], edges[1::2]):
