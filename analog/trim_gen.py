@@ -24,7 +24,7 @@ BITS = 7
 UNIT_W, UNIT_L = 1.26, 10
 CASCODE_W, CASCODE_L = 0.62, 1       # per unit, same density as the reference cascode
 SWITCH_L = 0.5
-DUMMIES = 96                         # the drawn array's ring and end units, 45 by 5 less 129
+DUMMIES = 96                         # drawn array, 45 by 5 places less 129 units
 
 
 def mos(name, drain, gate, source, bulk, kind, width, length, fingers=1, note=""):
