@@ -48,8 +48,7 @@ XMPD4  vbnc   PD     VSS   VSS   sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=
 XMPOR  IPOR   VBN    VSS   VSS   sg13_lv_nmos w=4.4u   l=4u   ng=1 as=1.5p   ad=1.5p   ps=9.48u pd=9.48u ; M1 / 9.7, about 0.3 uA
 
 * Wire loads, estimated
-* VBP and VBPC run across the trim array.
-CWVBP  VBP    VDDA   60f
+* VBPC runs across the trim array. VBP comes from the array's extraction.
 CWVBPC VBPC   VDDA   60f
 CWVBN  VBN    VSS    20f
 

@@ -8,6 +8,7 @@ from measure.signals import MeasureError
 
 NOMINAL_RBIAS = 60e3
 RBIAS_VALUES = {"code_48k": 48e3, "code_60k": 60e3, "code_72k": 72e3}
+SPAN_K = 105
 
 
 # ==============================================================================
@@ -20,8 +21,20 @@ def drift(cold, room, hot):
     return 100 * (hot - cold) / room
 
 
+def trimmed_code(master):
+    # ngspice rounds with floor(x + 0.5)
+    return min(127, int(needed_code(master, NOMINAL_RBIAS) + 0.5))
+
+
+def drift_after_trim(cold, hot):
+    # The trim puts the output on its target at the corner's own temperature
+    return 100 * (hot - cold) / (VREF / NOMINAL_RBIAS) / SPAN_K
+
+
 def main():
-    corner_plot, master_plot, cold_plot, room_plot, hot_plot = load_plots("untrimmed.raw", 5)
+    plots = load_plots("untrimmed.raw", 8)
+    corner_plot, master_plot, cold_plot, room_plot, hot_plot = plots[:5]
+    trimmed_plots = plots[5:]
 
     reset_code = plot_code(corner_plot)
     if reset_code in (0, 64):
@@ -35,6 +48,13 @@ def main():
     master = output_current(master_plot, SINKS[0])
     report.figure("error_pct", 100 * (untrimmed / (VREF / NOMINAL_RBIAS) - 1))
     report.figure("drift_pct", drift(*(output_current(plot, SINKS[0]) for plot in (cold_plot, room_plot, hot_plot))))
+
+    code = trimmed_code(master)
+    for index, plot in enumerate(trimmed_plots, start=5):
+        check_state(plot, index, code)
+    cold, _, hot = (output_current(plot, SINKS[0]) for plot in trimmed_plots)
+    report.figure("trimmed_code", code)
+    report.figure("drift_after_trim_pct_per_k", drift_after_trim(cold, hot))
     for name, rbias in RBIAS_VALUES.items():
         report.figure(name, round(needed_code(master, rbias), 2))
     report.figure("i0_ua", master * 1e6)

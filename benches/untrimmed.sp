@@ -10,11 +10,13 @@ selbias untrimmed: outputs at the reset code, corner and temperature sweep
 * Code
 * ------------------------------------------------------------------------------
 * d0 is the reset code D0, which trims the typical corner at 60 kohm.
-* master = 1 selects code 64 for I0.
+* master = 1 selects code 64 for I0. Once the control block passes I0 in as
+* i0, the code is the one that trims this corner at 60 kohm.
 
 .param d0     = 54
 .param master = 0
-.param code   = {master > 0 ? 64 : d0}
+.param i0     = 0
+.param code   = {master > 0 ? 64 : (i0 > 0 ? min(127, floor(64*0.6/(60e3*i0) + 0.5)) : d0)}
 
 * ------------------------------------------------------------------------------
 * Supply and logic inputs
@@ -89,7 +91,8 @@ VPOR   ipor     0        0.6
 * ------------------------------------------------------------------------------
 * Each state is a transient from zero through the supply ramp. The raw file
 * gets one plot a state, in this order: D0 and code 64 at the corner's own
-* temperature, then D0 at -20 C, 27 C and 85 C.
+* temperature, D0 at -20 C, 27 C and 85 C, then the trimmed code at the same
+* three temperatures.
 
 .control
 set num_threads=1
@@ -108,9 +111,25 @@ reset
 save $probes
 tran 0.2u 40u 0 0.2u uic
 write untrimmed.raw $probes
+let master_current = -i(vsnk0)[length(time) - 1]
+set master_value = $&master_current
 
 * D0 over temperature
 alterparam master = 0
+reset
+save $probes
+option temp = -20
+tran 0.2u 40u 0 0.2u uic
+write untrimmed.raw $probes
+option temp = 27
+tran 0.2u 40u 0 0.2u uic
+write untrimmed.raw $probes
+option temp = 85
+tran 0.2u 40u 0 0.2u uic
+write untrimmed.raw $probes
+
+* Trimmed code over temperature
+alterparam i0 = $master_value
 reset
 save $probes
 option temp = -20

@@ -10,15 +10,16 @@ from pathlib import Path
 
 import pytest
 
-from benches.untrimmed import drift
+from benches.untrimmed import drift, drift_after_trim, trimmed_code
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "untrimmed.raw.txt"
 
 # D0 gives 10.5 uA against 10 uA at the corner, and 8, 10 and 14 uA at -20 C,
-# 27 C and 85 C. Code 64 gives 12 uA.
-EXPECTED = {"error_pct": 5.0, "drift_pct": 60.0, "code_48k": 66.67, "code_60k": 53.33, "code_72k": 44.44,
-            "i0_ua": 12.0}
+# 27 C and 85 C. Code 64 gives 12 uA, so 60 kohm trims at code 53, which gives
+# 9.5, 10 and 11.6 uA at the three temperatures.
+EXPECTED = {"error_pct": 5.0, "drift_pct": 60.0, "trimmed_code": 53, "drift_after_trim_pct_per_k": 0.2,
+            "code_48k": 66.67, "code_60k": 53.33, "code_72k": 44.44, "i0_ua": 12.0}
 
 
 def run_post(folder, edit=None):
@@ -44,6 +45,17 @@ def test_drift_keeps_its_sign():
     assert drift(14e-6, 10e-6, 8e-6) == pytest.approx(-60.0)
 
 
+def test_drift_after_trim_keeps_its_sign():
+    assert drift_after_trim(9.5e-6, 11.6e-6) == pytest.approx(0.2)
+    assert drift_after_trim(11.6e-6, 9.5e-6) == pytest.approx(-0.2)
+
+
+def test_trimmed_code_rounds_like_ngspice():
+    assert trimmed_code(12e-6) == 53
+    assert trimmed_code(10e-6 * 64 / 53.6) == 54
+    assert trimmed_code(1e-6) == 127
+
+
 def test_missing_raw_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
@@ -52,7 +64,7 @@ def test_missing_raw_file(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [(lambda data: data[:-100], "truncated"),
-                                           (lambda data: data[:data.rindex(b"Title:")], "holds 4 plots")])
+                                           (lambda data: data[:data.rindex(b"Title:")], "holds 7 plots")])
 def test_short_raw_file(tmp_path, edit, message):
     result = run_post(tmp_path, edit)
     assert result.returncode != 0
