@@ -53,7 +53,8 @@ RCE    calen_s  l_calen  1k
 XICE1  vdda     0        l_calen  calen_n  iface_inv
 XICE2  vdda     0        calen_n  calen    iface_inv
 
-VHE    halfen_s 0        0
+* HALFEN is high, as in every decision of the search
+VHE    halfen_s 0        {vddd}
 RHE    halfen_s l_halfen 1k
 XIHE1  vdda     0        l_halfen halfen_n iface_inv
 XIHE2  vdda     0        halfen_n halfen   iface_inv
