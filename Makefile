@@ -57,9 +57,19 @@ layout:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: powerup test
-powerup: cosim
+powerup: cosim layout
 	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
 
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+# crossings runs the block benches once at the crossed corners. Its report is
+# kept in build/signoff/crossings, and doc/crossings.rst records the results.
+
+.PHONY: crossings
+crossings: cosim layout
+	signoff run sweeps/crossings.toml
