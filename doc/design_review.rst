@@ -126,3 +126,99 @@ The following table lists the findings of the second reading.
        capacitor and pulls the trigger low.
      - bench ``por_cycle`` asleep and awake with drops of 1 us to 100 us, row
        ``por_reset_after_drop``
+
+The following table lists the findings of the review of the schematic at
+every corner and of the plan's later parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - At the slow corner 3 of 20 mismatch samples need code 128.17 for
+       48 kOhm, beyond the DAC, because RS (0.5 um by 4.6 um) gives I0 a
+       sigma near 4%.
+     - serious
+     - RS is 2 um by 21.2 um, 18 times the area, with its length trimmed so
+       that the slow corner at 48 kOhm still needs about code 119. copy_ratio
+       prints the code that each sample needs (needed_48k, needed_72k).
+     - bench ``copy_ratio`` with 20 samples at every corner, row ``top_code``
+   * - DR-13
+     - The comparator remembers its last decision over about 0.04 mV at the
+       slow corner, and a bisection that follows the last decision alone
+       leaves a clear bracket of 0.33 mV against 0.1 mV in 3 of 20 samples.
+     - moderate
+     - The trip search places clear trials on both sides of a mixed zone and
+       prints the zone's width. A project row holds it to 0.1 mV.
+     - bench ``comp_trip`` with 20 samples at every corner, rows
+       ``comp_offset`` and ``comp_memory``
+   * - DR-14
+     - The sink to copy ratio reads 3.73% at three sigma at the typical
+       corner against its 2.5% budget, so the bound with mismatch reads 7.57%.
+     - serious
+     - The NMOS and PMOS units have twice their area at the same density, the
+       NMOS cascodes are 2 um long, and the sinks and the NMOS copy share one
+       gate voltage, so the input diode's own VDS cancels. The cascode bias
+       diode is wider, which lowers the units' VDS at the fast corner, where
+       the sink cascodes were nearly in triode. Doc/failures notes 15 to 18
+       give the attempts.
+     - bench ``copy_ratio`` with 20 samples at every corner, rows
+       ``copy_ratio_sink`` and ``copy_ratio_source``, goal
+       ``bound_with_mismatch_pct``, bench ``knee``
+   * - DR-15
+     - A continuous model comparator flips within a clock period, so the
+       model's search oscillates.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - not covered yet, the model is listed in pending
+   * - DR-16
+     - A settling row on a one-step code change cannot fail, and the
+       calibration copy settled within 0.1 step of a 32-step change in
+       311 ns, 345 ns and 252 ns, close to the 350 ns row.
+     - serious
+     - The sink gates leave IMASTER while HALFEN is high, so during every
+       decision the DAC drives only the input unit, the NMOS copy and the
+       cascode-bias taps. The bench steps the code 64 to 32 and back, with
+       HALFEN high as in the search, and also prints the pin's residual
+       950 ns after the step with 72 kOhm, 2 pF and the comparator.
+     - bench ``dac_step`` on the extracted array, rows ``array_settle`` and
+       ``pin_residual``
+   * - DR-17
+     - The PMOS-only array has no N+ outside a well, so LU.b reads zero
+       violations on any drawing, and tests that bracket only the Metal1
+       limit pass a script with the wrong Metal2 to Metal5 limits.
+     - moderate
+     - The rule script prints the shapes it measured for each rule and prints
+       no violation count for a rule with nothing to measure, so its row
+       stays unmeasured. Its tests lie on both sides of every limit and tier.
+     - bench ``rules``, rows ``metal_space`` and ``latchup`` (the latter open
+       until the routed logic exists), tests in tests/test_rules.py
+   * - DR-18
+     - With RS enlarged, the threshold mismatch of M1 and M2 still gives I0
+       about 1%, and the code needed at the slow corner with 48 kOhm reaches
+       127 at three sigma.
+     - moderate
+     - M1 and M2 are 42.8 um by 4 um and 171.2 um by 4 um, four times their
+       area at the same density.
+     - bench ``copy_ratio`` with 20 samples at the slow corner, row
+       ``top_code`` (mean plus three sigma of needed_48k, at most 125)
+   * - DR-19
+     - The comparator, pulse, POR and interface inverter sizes rest on no
+       delay table from the kit.
+     - moderate
+     - sizing/delay.py extracts inverter and latch delays against width and
+       load at the three corners, and those sizes cite it.
+     - ``make tables``, tests in tests/test_delay.py
+   * - DR-20
+     - The untrimmed drift of 74% to 85% over temperature means that a
+       trimmed output moves about 0.6%/K after calibration, and no figure
+       shows it.
+     - moderate
+     - The untrimmed bench runs each corner's trimmed code for 60 kOhm at
+       -20 C, 27 C and 85 C and prints drift_after_trim_pct_per_k.
+     - bench ``untrimmed``, row ``drift_after_trim``
