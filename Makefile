@@ -33,9 +33,17 @@ $(COSIM_LIB): $(COSIM_SOURCES) Makefile
 # Sizing tables
 # ------------------------------------------------------------------------------
 
-.PHONY: tables
+# gm/ID tables in build/gmid and delay tables in build/delay. The scripts run
+# one after the other with two ngspice jobs each, so a build never holds more
+# than two simulators.
+
+.PHONY: tables delays
 tables:
-	python3 sizing/extract.py
+	python3 sizing/extract.py --jobs 2
+	python3 sizing/delay.py --jobs 2
+
+delays:
+	python3 sizing/delay.py --jobs 2
 
 # ------------------------------------------------------------------------------
 # Main job and tests
