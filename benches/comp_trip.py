@@ -55,35 +55,44 @@ def trial(plot, index):
 # ==============================================================================
 
 def trip_point(levels, decisions):
+    if not len(levels):
+        raise MeasureError("the raw file holds no trial")
+    order = np.argsort(levels, kind="stable")
+    levels = np.asarray(levels, dtype=float)[order]
+    decisions = [decisions[index] for index in order]
     clear = np.array([decision is not None for decision in decisions])
-    below = np.array([bool(decision) for decision in decisions])
+    below = np.array([decision is True for decision in decisions])
+    above = clear & ~below
     if not clear.any():
         raise MeasureError("no trial gave a clear decision")
-    order = np.argsort(levels[clear])
-    sorted_levels = levels[clear][order]
-    sorted_below = below[clear][order]
-    if not sorted_below[0] and sorted_below[-1]:
+    if above[0] and below[-1]:
         raise MeasureError("CMP is low at the lowest INP and high at the highest, "
                            "so its polarity is reversed")
-    if not sorted_below[0]:
-        raise MeasureError(f"CMP is low already at the lowest INP, {sorted_levels[0]:.4f} V")
-    if sorted_below[-1]:
-        raise MeasureError(f"CMP is still high at the highest INP, {sorted_levels[-1]:.4f} V")
+    if not below[0]:
+        raise MeasureError(f"CMP is not clearly high at the lowest INP, {levels[0]:.4f} V")
+    if not above[-1]:
+        raise MeasureError(f"CMP is not clearly low at the highest INP, {levels[-1]:.4f} V")
 
-    # CMP must read high for every INP below the trip point and low above it
-    flips = np.flatnonzero(sorted_below[:-1] != sorted_below[1:])
-    if len(flips) != 1:
-        raise MeasureError(f"CMP changes {len(flips)} times along INP, "
-                           f"the trip point is not unique")
-    lower = sorted_levels[flips[0]]
-    upper = sorted_levels[flips[0] + 1]
-    unclear = levels[~clear]
-    if ((unclear < lower) | (unclear > upper)).any():
-        raise MeasureError("a trial with mixed decisions lies outside the trip bracket")
-    if upper - lower > RESOLUTION:
-        raise MeasureError(f"trip point bracket is {(upper - lower) * 1e3:.3f} mV, "
+    # Clear bracket
+    # Every trial up to low reads high and every trial from high on reads low.
+    # The trials between them, mixed or out of order, form the zone in which
+    # the decision depends on the one before.
+    lower = int(np.argmin(below)) - 1
+    upper = len(levels) - int(np.argmin(above[::-1]))
+    low, high = levels[lower], levels[upper]
+    zone = levels[lower + 1:upper]
+    if not len(zone) and high - low > RESOLUTION:
+        raise MeasureError(f"trip point bracket is {(high - low) * 1e3:.3f} mV, "
                            f"wider than {RESOLUTION * 1e3:g} mV")
-    return (lower + upper) / 2
+    if len(zone) and max(zone[0] - low, high - zone[-1]) > RESOLUTION:
+        gap = max(zone[0] - low, high - zone[-1])
+        raise MeasureError(f"a clear trial lies {gap * 1e3:.3f} mV from the mixed zone, "
+                           f"wider than {RESOLUTION * 1e3:g} mV")
+
+    # The trip point is the middle of the clear bracket, not of the zone: the
+    # search closes in on the zone equally from both sides, while a zone of a
+    # single mixed trial says nothing about where its middle lies.
+    return (low + high) / 2, high - low
 
 
 def measure(folder):
@@ -94,9 +103,10 @@ def measure(folder):
     decisions = [decision for _, _, decision, _ in trials]
     kickback = max(residual for _, _, _, residual in trials)
 
-    trip = trip_point(levels, decisions)
+    trip, zone = trip_point(levels, decisions)
     return {
         "offset_mv": (trip - references.mean()) * 1e3,
+        "zone_mv": zone * 1e3,
         "kickback_mv": kickback * 1e3,
     }
 

@@ -49,7 +49,11 @@ XLOAD  vdda     0        cmp    cmp_n  iface_inv
 .option reltol=1e-5
 
 * The first two trials sit at the window's edges, +-40 mV, and check the
-* polarity. Twelve halvings then leave a bracket of 0.02 mV.
+* polarity. A bisection follows. Once a trial gives mixed decisions, the
+* comparator remembers its last decision there, and each later trial halves
+* the wider of the two gaps between that zone and the nearest clear trials, so
+* clear trials close in from both sides. The search stops once every gap is
+* within 0.01 mV, after at most 28 trials.
 
 .control
 set num_threads=1
@@ -73,28 +77,78 @@ save $probes
 tran 2n 2.9u 0 10n
 write comp_trip.raw $probes
 
-* Bisection
+* Search
 * The bounds live in the const plot, which every new run leaves in place. CMP
-* high means INP below VREF, so the trip point then lies above the trial.
+* high means INP below VREF, so the trip point then lies above the trial. low
+* and high are the nearest clear trials below and above the zone, and
+* zone_low and zone_high span the trials between them.
 setplot const
-let count = 0
-while count lt 12
+let zone      = 0
+let zone_low  = 0
+let zone_high = 0
+let count     = 0
+while count lt 28
   setplot const
   let middle = (low + high) / 2
+  let gap    = high - low
+  if zone
+    let gap_below = zone_low - low
+    let gap_above = high - zone_high
+    if gap_above ge gap_below
+      let middle = (zone_high + high) / 2
+      let gap    = gap_above
+    else
+      let middle = (low + zone_low) / 2
+      let gap    = gap_below
+    end
+  end
+  if gap le 10u
+    break
+  end
+
   alterparam vin = $&middle
   reset
   save $probes
   tran 2n 2.9u 0 10n
   write comp_trip.raw $probes
-  let last = length(v(cmp)) - 1
-  let below = v(cmp)[last] gt v(vdda)[last] / 2
+
+  * Decisions of the second and third cycles, as the post script reads them
+  let half   = v(vdda)[0] / 2
+  let second = mean(v(cmp) * (time ge 1.85u) * (time le 1.95u)) / mean((time ge 1.85u) * (time le 1.95u)) gt half
+  let third  = mean(v(cmp) * (time ge 2.85u)) / mean(time ge 2.85u) gt half
   set trial = $curplot
   setplot const
-  let flag = {$trial}.below
-  if flag
-    let low = middle
+  let second = {$trial}.second
+  let third  = {$trial}.third
+
+  if second ne third
+    if zone
+      if middle lt zone_low
+        let zone_low = middle
+      end
+      if middle gt zone_high
+        let zone_high = middle
+      end
+    else
+      let zone      = 1
+      let zone_low  = middle
+      let zone_high = middle
+    end
   else
-    let high = middle
+    * A clear trial on the far side of the zone widens it
+    if third
+      if zone & (middle gt zone_high)
+        let zone_high = middle
+      else
+        let low = middle
+      end
+    else
+      if zone & (middle lt zone_low)
+        let zone_low = middle
+      else
+        let high = middle
+      end
+    end
   end
   let count = count + 1
 end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_comp_trip.py : trip point and kickback of the comp_trip post script
+# test_comp_trip.py : trip point, memory zone and kickback of comp_trip
 # ==============================================================================
 
 from pathlib import Path
@@ -22,8 +22,8 @@ STOP = 2.9
 # ------------------------------------------------------------------------------
 # Synthetic trials
 # ------------------------------------------------------------------------------
-# Each trial holds INP at VREF + level, clocks three times and sets CMP 10 ns
-# after each rising edge. A 40 mV kick follows every edge and has decayed to
+# Each trial holds INP at VREF + level, clocks once for each decision (three
+# times in a whole trial) and sets CMP 10 ns after each rising edge. A 40 mV kick follows every edge and has decayed to
 # the residual by the next one.
 
 def waveform(points, time):
@@ -33,9 +33,10 @@ def waveform(points, time):
 
 def trial(level_mv, decisions, residual_mv=0.1):
     clock = [(0, 0)]
-    for rise in EDGES:
+    for rise in EDGES[:len(decisions)]:
         clock += [(rise, 0), (rise + 0.005, VDD), (rise + 0.5, VDD), (rise + 0.505, 0)]
-    clock = [point for point in clock if point[0] < STOP] + [(STOP, VDD)]
+    clock = [point for point in clock if point[0] < STOP]
+    clock.append((STOP, clock[-1][1]))
 
     cmp = [(0, 0)]
     for rise, decision in zip(EDGES, decisions):
@@ -98,6 +99,7 @@ BISECTION = [(-40, (1, 1, 1)), (40, (0, 0, 0)), (0, (1, 1, 1)), (2, (0, 0, 0), 0
 def test_trip_point_and_kickback():
     values = figures(post(case("bisection", BISECTION)))
     assert values["offset_mv"] == pytest.approx(1.25, abs=1e-6)
+    assert values["zone_mv"] == pytest.approx(0.06, abs=1e-6)
     # The largest residual at a sampling instant, not the 40 mV peak
     assert values["kickback_mv"] == pytest.approx(0.3, abs=1e-6)
 
@@ -106,6 +108,28 @@ def test_trip_below_vref():
     trials = [(-40, (1, 1, 1)), (40, (0, 0, 0)), (-2.05, (1, 1, 1)), (-1.95, (0, 0, 0))]
     values = figures(post(case("negative", trials)))
     assert values["offset_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert values["zone_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+# Mixed zone
+# Two trials alternate between 1.25 mV and 1.26 mV, and the clear trials close
+# in from 1.24 mV and 1.27 mV. A clear high inside the zone, above a clear low,
+# belongs to the zone as well.
+ZONE = [(-40, (1, 1, 1)), (40, (0, 0, 0)), (0, (1, 1, 1)), (2, (0, 0, 0)), (1.25, (0, 1, 0)),
+        (1.27, (0, 0, 0)), (1.24, (0, 1, 1)), (1.26, (1, 0, 1)), (1.255, (0, 0, 0)),
+        (1.258, (1, 1, 1))]
+
+
+def test_mixed_zone():
+    values = figures(post(case("zone", ZONE)))
+    assert values["offset_mv"] == pytest.approx(1.255, abs=1e-6)
+    assert values["zone_mv"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_trial_order_does_not_matter():
+    forward = figures(post(case("zone_forward", ZONE)))
+    backward = figures(post(case("zone_backward", ZONE[::-1])))
+    assert backward == pytest.approx(forward, abs=1e-9)
 
 
 # ==============================================================================
@@ -128,9 +152,26 @@ def test_bracket_too_wide():
     assert_fails(post(case("coarse", trials)), "wider than 0.1 mV")
 
 
+def test_zone_not_bracketed():
+    # The old bisection left no clear trial close above the zone
+    trials = [(-40, (1, 1, 1)), (40, (0, 0, 0)), (-1.25, (0, 0, 0)), (-1.875, (1, 1, 1)),
+              (-1.5625, (0, 1, 0)), (-1.6016, (1, 1, 1)), (-1.582, (0, 1, 1))]
+    assert_fails(post(case("unbracketed", trials)), "mV from the mixed zone")
+
+
 def test_trip_outside_the_window():
     trials = [(-40, (0, 0, 0)), (40, (0, 0, 0))]
-    assert_fails(post(case("outside", trials)), "low already at the lowest INP")
+    assert_fails(post(case("outside", trials)), "not clearly high at the lowest INP")
+
+
+def test_mixed_at_the_window_edge():
+    trials = [(-40, (1, 1, 0)), (40, (0, 0, 0)), (0, (0, 0, 0))]
+    assert_fails(post(case("mixed_edge", trials)), "not clearly high at the lowest INP")
+
+
+def test_missing_clock_edge():
+    trials = BISECTION[:-1] + [(1.25, (1, 1))]
+    assert_fails(post(case("short_trial", trials)), "CMPCLK rises 2 times")
 
 
 def test_missing_raw_file():
