@@ -7,11 +7,11 @@
 * CMPCLK buffer
 * PMOS devices outside the latch core are 0.5 um long, which cuts their
 * leakage at 85 C about tenfold against minimum length.
-XMCN1  clkb   CMPCLK VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMCN1  clkb   CMPCLK VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 110 ps fall, 220 ps rise into 7 fF at slow (delay table)
 XMCP1  clkb   CMPCLK VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Clock driver
-XMCN2  clk    pulseb VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMCN2  clk    pulseb VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u  ; 170 ps fall, 420 ps rise into 40 fF at slow (delay table)
 XMCP2  clk    pulseb VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
 
 * Tail
@@ -28,7 +28,7 @@ XMIP   dp     INP    tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=4.08p   a
 XMIN   dn     innf   tail   VSS   sg13_lv_nmos w=12u   l=2u    ng=1 as=4.08p   ad=4.08p   ps=24.7u   pd=24.7u
 
 * Cross-coupled latch
-XMLNP  outp   outn   dp     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XMLNP  outp   outn   dp     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u  ; tau 180 ps, 1.1 ns from 1 mV into 5 fF at slow (delay table)
 XMLNN  outn   outp   dn     VSS   sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
 XMLPP  outp   outn   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
 XMLPN  outn   outp   VDDA   VDDA  sg13_lv_pmos w=2u    l=0.5u  ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
@@ -42,13 +42,13 @@ XMRDN  dn     clk    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   a
 * Output inverters
 * They give outp and outn equal loads whatever the latch holds, so the last
 * decision leaves no imbalance for the next one.
-XMAN1  setp   outp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMAN1  setp   outp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 88 ps fall, 180 ps rise into 5 fF at slow (delay table)
 XMAP1  setp   outp   VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 XMAN2  setn   outn   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XMAP2  setn   outn   VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * SR latch
-XMSN1  q      setp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMSN1  q      setp   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 115 ps fall, 240 ps rise into 8 fF at slow (delay table)
 XMSN2  q      qb     VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XMSP1  sq     setp   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 XMSP2  q      qb     sq     VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
@@ -58,9 +58,9 @@ XMSP3  sqb    setn   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  a
 XMSP4  qb     q      sqb    VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 
 * CMP buffer
-XMON1  cmpb   q      VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMON1  cmpb   q      VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 88 ps fall, 180 ps rise into 5 fF at slow (delay table)
 XMOP1  cmpb   q      VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XMON2  CMP    cmpb   VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+XMON2  CMP    cmpb   VSS    VSS   sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u  ; 48 ps fall, 91 ps rise into 2 fF at slow (delay table)
 XMOP2  CMP    cmpb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 
 * Balancing load on qb
@@ -78,15 +78,15 @@ XMDP   qbl    qb     VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  a
 * and offsets part of the rhigh and MIM spread.
 XRDL   clkb   delay  VSS          rhigh        w=0.5u  l=73u
 XCDL   delay  VSS                 cap_cmim     w=18u   l=18u
-XMDLN  delayb delay  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMDLN  delayb delay  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 180 ps rise into 5 fF at slow, after the RC (delay table)
 XMDLP  delayb delay  VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Pulse gate
-XMGN1  pulse  clkb   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMGN1  pulse  clkb   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 69 ps fall, 130 ps rise into 3 fF at slow (delay table)
 XMGN2  pulse  delayb VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XMGP1  gate   clkb   VDDA   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 XMGP2  pulse  delayb gate   VDDA  sg13_lv_pmos w=1.2u  l=0.5u  ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
-XMPN   pulseb pulse  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMPN   pulseb pulse  VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  ; 110 ps fall, 220 ps rise into 7 fF at slow (delay table)
 XMPP   pulseb pulse  VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Kick cancellation

@@ -20,9 +20,9 @@ XTD    shift  shift  VSS    VSS   sg13_lv_nmos w=16u   l=1u    ng=4 as=4.24p  ad
 XTF    trip   trip_n VDDA   VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; hysteresis
 
 * Output buffer
-XBP1   trip_n trip   VDDA   VDDA  sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBP1   trip_n trip   VDDA   VDDA  sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; 120 ps rise, 40 ps fall into 1 fF at slow (delay table)
 XBN1   trip_n trip   VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XBP2   RSTN   trip_n VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBP2   RSTN   trip_n VDDA   VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     ; 200 ps rise, 230 ps fall into 22 fF at slow (delay table)
 XBN2   RSTN   trip_n VSS    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Keeper
