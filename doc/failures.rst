@@ -148,3 +148,20 @@ An ASCII raw file cut inside its last number still parsed, so the reader now
 checks the point count of every variable. ngspice writes no point at time zero
 after ``uic``, so a settling time counted from zero adds back the first
 sample's time.
+
+14. Trip search missed the comparator's memory zone
+---------------------------------------------------
+
+comp_trip at the slow corner with 20 samples failed in 3 samples with a trip
+point bracket of 0.332 mV against 0.1 mV. Near its trip point the comparator's
+decision depends on the one before it (in sample 5 the trial at -1.5625 mV
+decided high and then low). The bisection followed the last decision alone,
+took that trial as a clear low and spent its remaining halvings below it, and
+the nearest clear low stayed at -1.25 mV. A trial with mixed decisions now
+joins a zone, and each later trial halves the wider of the two gaps between
+the zone and the nearest clear trials, until both gaps are within 0.01 mV or
+28 trials have run. The bench prints the distance between those two clear
+trials as zone_mv, which bounds the width of the zone, and the trip point is
+the middle of that bracket. With 20 samples every run is now measured, the
+offset reads 3.69 mV, 3.61 mV and 3.59 mV at three sigma at the typical, slow
+and fast corners, and zone_mv is at most 0.010 mV, 0.029 mV and 0.020 mV.
