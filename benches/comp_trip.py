@@ -1,5 +1,5 @@
 # ==============================================================================
-# comp_trip.py : comparator trip point and kickback on INP
+# comp_trip.py : comparator trip point, memory zone and kickback
 # ==============================================================================
 
 import numpy as np
@@ -89,9 +89,9 @@ def trip_point(levels, decisions):
         raise MeasureError(f"a clear trial lies {gap * 1e3:.3f} mV from the mixed zone, "
                            f"wider than {RESOLUTION * 1e3:g} mV")
 
-    # The trip point is the middle of the clear bracket, not of the zone: the
-    # search closes in on the zone equally from both sides, while a zone of a
-    # single mixed trial says nothing about where its middle lies.
+    # The trip point is the middle of the clear bracket rather than of the
+    # zone, because the search places both clear edges alike while the mixed
+    # trials fall wherever the halvings happened to land.
     return (low + high) / 2, high - low
 
 
