@@ -9,7 +9,7 @@ selbias comp_trip: comparator trip point against VREF, found by bisection
 * ------------------------------------------------------------------------------
 * INP sits at vref + vin for each trial, through the RBIAS pin's impedance. A
 * trial runs three clock cycles from its operating point, and the control block
-* halves the window around the trip point after each one. The first decision
+* narrows the window around the trip point after each one. The first decision
 * of a trial is made without the kickback of an earlier cycle, so only the
 * later two count.
 
@@ -49,11 +49,11 @@ XLOAD  vdda     0        cmp    cmp_n  iface_inv
 .option reltol=1e-5
 
 * The first two trials sit at the window's edges, +-40 mV, and check the
-* polarity. A bisection follows. Once a trial gives mixed decisions, the
-* comparator remembers its last decision there, and each later trial halves
-* the wider of the two gaps between that zone and the nearest clear trials, so
-* clear trials close in from both sides. The search stops once every gap is
-* within 0.01 mV, after at most 28 trials.
+* polarity. A bisection follows. A trial whose two counted decisions differ
+* marks a zone where the comparator remembers its last decision, and each
+* later trial then halves the wider of the two gaps between that zone and the
+* nearest clear trials, so clear trials close in from both sides. The search
+* stops once every gap is within 0.01 mV, after at most 28 trials.
 
 .control
 set num_threads=1
