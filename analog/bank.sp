@@ -2,12 +2,14 @@
 * bank.sp : wide-swing cascode mirror bank
 * ==============================================================================
 
-.subckt bank VDDA VSS PD PDB CALEN HALFEN IMASTER HALF ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ICAL
+.subckt bank VDDA VSS PD PDB CALEN HALFEN HOLD IMASTER HALF ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 ICAL
 
 * The sinks and the NMOS copy share one gate voltage, so the input diode's
 * own VDS cancels from the sink to copy ratio. The sink gates leave IMASTER
-* while HALFEN is high, so their 7 pF stays off the DAC's node during the
-* search. They float then, and join again for the verify cycle.
+* while HOLD is high, which the top level ties to CALEN, so their 7 pF stays
+* off the DAC's node through the search and the verify cycle. The sinks are
+* off then and join again once calibration ends. The switch carries no current
+* in DC, so the sink gates see IMASTER's own voltage whenever it is closed.
 
 * NMOS output unit 39.6u/8.5u, gm/ID 14 at 10 uA, in saturation at 0.35 V at slow
 * NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
@@ -20,9 +22,10 @@ XNC_IN   IMASTER vbnc    nin     VSS  sg13_lv_nmos w=10.16u l=1u ng=2 as=3.45p a
 XNU_IN   nin     IMASTER VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p ad=7.52p ps=55.7u pd=41.9u
 
 * Sink gate switch
-XSW_G    vgn     halfen_n IMASTER VSS sg13_lv_nmos w=4u     l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XHI_N    halfen_n HALFEN VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XHI_P    halfen_n HALFEN VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSW_G    vgn     hold_n  IMASTER VSS  sg13_lv_nmos w=4u     l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XHI_N    hold_n  HOLD    VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XHI_P    hold_n  HOLD    VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHC      vgn     HOLD    VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks off while held
 
 * NMOS copy into the PMOS input branch
 * The switch keeps a third off device under the pulled-up vgp in sleep,

@@ -165,3 +165,49 @@ trials as zone_mv, which bounds the width of the zone, and the trip point is
 the middle of that bracket. With 20 samples every run is now measured, the
 offset reads 3.69 mV, 3.61 mV and 3.59 mV at three sigma at the typical, slow
 and fast corners, and zone_mv is at most 0.010 mV, 0.029 mV and 0.020 mV.
+
+15. Reference current rose with the larger M1, M2 and RS
+--------------------------------------------------------
+
+M1 and M2 at 4 um long and four times their area, with RS at 2 um by
+18.4 um, raised I0 at code 64 from 11.76 uA to 14.02 uA at the typical corner
+(untrimmed bench), so the slow corner would have used the DAC's lower codes
+and the fast corner codes near 17. RS is now 21.2 um long. I0 is 11.94 uA at
+the typical corner, and the slow corner at 48 kOhm needs code 118.7.
+
+16. Larger PMOS units slowed the calibration copy
+-------------------------------------------------
+
+The PMOS units at four times their area (43.6 um by 4 um) brought the sink
+ratio towards its budget, but the PMOS line then carried four large gates
+behind a diode at the output current, and the calibration copy took 412 ns
+to settle within 0.1 step at the typical corner (dac_step, schematic), against
+the 350 ns row. A PMOS diode at twice the current, fed by two NMOS units,
+gave 389 ns, because the NMOS line then carried one more unit.
+
+17. A separate sink diode erred at the fast corner
+--------------------------------------------------
+
+A second PMOS copy and a wide-swing NMOS diode of their own took the sink
+gates off the DAC's node, and the copy settled in 209 ns and 279 ns at the
+typical and slow corners. The sinks then carried 2% more than the copy at the
+fast corner, because at 85 C the unit's VGS is 0.21 V, too little for the
+diode's unit and its cascode both to stay in saturation, while the unit
+needs about 0.2 V of VDS there (its output conductance is 3/V at 0.12 V).
+A cascode bias stacked on a replica unit and cascodes 2 um long left between
+1.8% and 2.4%, since the diode is compared with a cascoded copy at another
+VDS in every form of this branch.
+
+18. Sink gates switched off the DAC's node
+------------------------------------------
+
+The sinks and the NMOS copy now share IMASTER's gate voltage again, so the
+input diode's VDS cancels, and a switch opens the sink gates from IMASTER
+while HALFEN is high. During the search the DAC drives only the input unit,
+the copy and the cascode-bias taps, and the copy settles in 238 ns and 246 ns
+at the typical and slow corners (dac_step, extracted array). The NMOS
+cascodes are 2 um long, and a wider cascode-bias diode lowers the units' VDS
+at the fast corner, where the sink cascodes had only 80 mV and the sinks
+carried 0.7% to 1.1% less than the copy. That error is now 0.5% at the fast
+corner and below 0.4% at the others (DC runs of the copy_ratio deck with the
+inner nodes saved), and every knee margin is at least 59 mV.
