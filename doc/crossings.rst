@@ -31,7 +31,8 @@ fast_wcs_cold      ff      -20 C    1.08 V  wcs
 ----------
 
 The following table gives the range of each row over the four crossings, from
-the run of ``make crossings`` on the schematic with the extracted trim array.
+the run of ``make crossings`` on commit adc5822, on the schematic with the
+extracted trim array.
 The limits are those of the specification and of the project's own rows, and
 the nominal comparator and copy-ratio limits are the shares of the accuracy
 budget that the plan gives them.

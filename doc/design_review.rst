@@ -165,8 +165,8 @@ every corner and of the plan's later parts.
        NMOS cascodes are 2 um long, and the sinks and the NMOS copy share one
        gate voltage, so the input diode's own VDS cancels. The cascode bias
        diode is wider, which lowers the units' VDS at the fast corner, where
-       the sink cascodes were nearly in triode. Doc/failures notes 15 to 18
-       give the attempts.
+       the sink cascodes were nearly in triode. Notes 15 to 19 of the
+       design failures give the attempts.
      - bench ``copy_ratio`` with 20 samples at every corner, rows
        ``copy_ratio_sink`` and ``copy_ratio_source``, goal
        ``bound_with_mismatch_pct``, bench ``knee``
@@ -181,11 +181,11 @@ every corner and of the plan's later parts.
        calibration copy settled within 0.1 step of a 32-step change in
        311 ns, 345 ns and 252 ns, close to the 350 ns row.
      - serious
-     - The sink gates leave IMASTER while HALFEN is high, so during every
+     - The sink gates leave IMASTER while CALEN is high, so during every
        decision the DAC drives only the input unit, the NMOS copy and the
        cascode-bias taps. The bench steps the code 64 to 32 and back, with
-       HALFEN high as in the search, and also prints the pin's residual
-       950 ns after the step with 72 kOhm, 2 pF and the comparator.
+       CALEN and HALFEN high as in the search, and also prints the pin's
+       residual 950 ns after the step with 72 kOhm, 2 pF and the comparator.
      - bench ``dac_step`` on the extracted array, rows ``array_settle`` and
        ``pin_residual``
    * - DR-17

@@ -202,12 +202,24 @@ VDS in every form of this branch.
 ------------------------------------------
 
 The sinks and the NMOS copy now share IMASTER's gate voltage again, so the
-input diode's VDS cancels, and a switch opens the sink gates from IMASTER
-while HALFEN is high. During the search the DAC drives only the input unit,
-the copy and the cascode-bias taps, and the copy settles in 238 ns and 246 ns
-at the typical and slow corners (dac_step, extracted array). The NMOS
+input diode's VDS cancels, and a switch opened the sink gates from IMASTER
+while HALFEN was high. During the search the DAC then drives only the input
+unit, the copy and the cascode-bias taps, and the copy settled in 238 ns and
+246 ns at the typical and slow corners (dac_step, extracted array). The NMOS
 cascodes are 2 um long, and a wider cascode-bias diode lowers the units' VDS
 at the fast corner, where the sink cascodes had only 80 mV and the sinks
 carried 0.7% to 1.1% less than the copy. That error is now 0.5% at the fast
 corner and below 0.4% at the others (DC runs of the copy_ratio deck with the
 inner nodes saved), and every knee margin is at least 59 mV.
+
+19. Sink gates rejoined inside the verify cycle
+-----------------------------------------------
+
+With the switch on HALFEN, the floating sink gates still held the voltage of
+code 64 when the verify cycle closed the switch. At the fast corner with
+72 kOhm the pin jumped from 0.587 V to 0.75 V and had not settled when the
+cycle ended, so trim_bound read 3.61% (powerup). The switch now follows
+CALEN through the bank's HOLD input, and a clamp holds the sink gates low
+while it is open, so the sinks are off for the whole calibration and rejoin
+IMASTER once READY rises. The verify cycle is undisturbed, and trim_bound
+reads 3.04% there.

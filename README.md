@@ -17,42 +17,51 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the sign-off run in CI (`signoff run signoff/selbias.toml`), all on the schematic, with every analog block as transistors and the logic co-simulated. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named.
+The following table gives the figures of the local sign-off runs of commit 81f85a6 (`signoff run signoff/selbias.toml -v`) and of commit 432b5e2 (`signoff run signoff/trim_array.toml`), whose analog sources are the same, the same commands that CI runs. Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout, and the logic is co-simulated. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.19 LSB | tt, 60 kOhm |
-| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.41 LSB | slow, 72 kOhm |
-| Trimmed output error, nominal devices (error_pct) | at most 7% | 1.22% | fast, 48 kOhm |
-| Half a step plus copy error (bound_pct, own row) | at most 7% | 3.23% | fast, 72 kOhm |
-| Comparator trip point, three sigma of 20 samples | within 42 mV (stretch) | 3.69 mV | tt |
-| Sink to copy ratio, three sigma of 20 samples | within 7% (stretch) | -3.73% | tt |
-| Source to copy ratio, three sigma of 20 samples | within 7% (stretch) | 2.26% | tt |
-| Accuracy goal, trimmed error plus mismatch | at most 7% | 5.56% | all corners |
-| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 7.57%, open | all corners |
-| Calibration time from the ramp crossing 1.08 V | at most 60 us | 21.5 us | slow |
-| Wake settling to 2%, code held | at most 10 us | 5.94 us | slow |
-| Analog supply current asleep | at most 200 nA | 97.3 nA | fast |
-| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 4.83%/V | fast |
-| Analog supply current less the outputs | at most 80 uA | 48.7 uA | tt, 60 kOhm |
-| Reference start-up to 2% | at most 20 us | 8.07 us | slow |
+| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.018 LSB | tt, 60 kOhm |
+| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.37 LSB | tt, 48 kOhm |
+| Trimmed output error, nominal devices (error_pct) | at most 7% | 0.84% | tt, 48 kOhm |
+| Half a step plus copy error (bound_pct, own row) | at most 7% | 3.00% | fast, 72 kOhm |
+| Comparator trip point, three sigma | within 42 mV (stretch) | 3.69, 3.61 and 3.59 mV | tt, slow, fast |
+| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow |
+| Sink to copy ratio, three sigma | within 7% (stretch) | -3.13%, -3.28% and -2.83% | tt, slow, fast |
+| Source to copy ratio, three sigma | within 7% (stretch) | -1.97%, -2.11% and -1.94% | tt, slow, fast |
+| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 120.0 | slow |
+| Accuracy goal, trimmed error plus mismatch | at most 7% | 4.74% | all corners |
+| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 6.90% | all corners |
+| Calibration time from the ramp crossing 1.08 V | at most 60 us | 20.3 us | fast |
+| Wake settling to 2%, code held | at most 10 us | 6.08 us | slow |
+| Analog supply current asleep | at most 200 nA | 101 nA | fast |
+| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.21%/V | fast |
+| Analog supply current less the outputs | at most 80 uA | 50.0 uA | tt, 60 kOhm |
+| Reference start-up to 2% | at most 20 us | 8.15 us | slow |
 | Start-up injection once running | at most 1% | 0.17% | fast |
 | Reference loop gain | at most 0.8 | 0.48 | fast |
-| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 6.88 us | fast |
-| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.57 | all corners |
-| Sink and source compliance margin (own rows) | at least 0 V | 31 mV | fast, 48 kOhm |
-| Untrimmed error at code 54 | none | -43% to +120% | slow to fast |
-| Untrimmed drift, -20 C to 85 C | none | 74% to 85% | all corners |
+| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 6.44 us | fast |
+| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.19 us to 6.35 us | fast to slow |
+| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners |
+| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm |
+| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 238, 246 and 211 ns | tt, slow, fast |
+| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.126 step | tt |
+| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array |
+| Untrimmed error at code 54 | none | -41% to +121% | slow to fast |
+| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners |
+| Trimmed output drift after calibration | none | 0.51 to 0.91 %/K | fast to slow |
 
-The calibration at the typical corner ends at codes 68, 54 and 45 for 48, 60 and 72 kOhm, with loop_error_lsb of 0.23, 0.19 and 0.13 and error_pct of 0.21%, 0.78% and 0.76%. READY rises 30.5 us after the start of the ramp. The following table gives the code that each corner and RBIAS needs, from the untrimmed bench of the same run, beside the estimate of the plan.
+The trim array has zero DRC errors in the kit's KLayout decks and matches its schematic in LVS (225 devices, 11 ports), with 566 fF of extracted wiring. The extracted array moves the figures very little, because its drains feed the low-impedance cascode sources of the switches: with the schematic array the DAC settles in 237.7, 246.2 and 210.9 ns (against 237.6, 246.1 and 210.9 ns extracted), and the typical calibration at 60 kOhm reads loop_error_lsb 0.0176 against 0.0184.
 
-| Corner | I0 at code 64 | 48 kOhm | 60 kOhm | 72 kOhm | Plan at 48, 60, 72 kOhm |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 11.76 uA | 68.04 | 54.43 | 45.36 | 70, 56, 46 |
-| slow, -20 C, 1.08 V | 6.71 uA | 119.27 | 95.42 | 79.52 | 122, 97, 81 |
-| fast, 85 C, 1.32 V | 25.99 uA | 30.78 | 24.62 | 20.52 | 36, 29, 24 |
+The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pct 0.28%, and READY rises 28.5 us after the start of the ramp. The following table gives I0 and the code that each corner and RBIAS needs, from the untrimmed bench of the same run.
 
-The spread of I0 from slow to fast is 3.9 against the 3.4 of the plan, so the lowest code is 21 and one step there is 4.9%. The model, the logic benches and flow, the drawn trim array, the rule scripts, the planted faults and the datasheet are not built yet, and the crossed corners have not been run.
+| Corner | I0 at code 64 | 48 kOhm | 60 kOhm | 72 kOhm |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 12.02 uA | 66.55 | 53.24 | 44.36 |
+| slow, -20 C, 1.08 V | 6.95 uA | 115.11 | 92.09 | 76.74 |
+| fast, 85 C, 1.32 V | 26.14 uA | 30.61 | 24.48 | 20.40 |
+
+The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model, the logic benches and flow, the last two planted faults and the datasheet are not built yet.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -72,8 +81,10 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | iface_inv | analog/iface_inv.sp | inverter at every crossing between the logic and the analog |
 | selbias | analog/selbias.sp | analog top, parent |
 | sar | logic/sar.sv, logic/sar_cosim.sv | SAR search, sleep control, reset synchroniser, packed wrapper for d_cosim |
+| trim array layout | layout/trim_array.py | gdstk script of the common-centroid array, `make layout` writes build/gds/trim_array.gds |
+| rule script | layout/rules.py | the project's own LU.b and wide-metal spacing measurement, with the klayout module |
 
-Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the PDK at the three corners (`make tables` writes them under build/gmid).
+Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the PDK at the three corners, and the digital sizes from the inverter and latch delay tables of `sizing/delay.py` (`make tables` writes them under build/gmid and build/delay). The drawn array is shown in doc/trim_array.png, which `layout/plot_array.py` makes from the GDS.
 
 ## 3 Commands
 
@@ -81,11 +92,15 @@ A power-up calibration at the typical corner with 60 kOhm, which prints the fina
 
     make powerup
 
-The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/):
+The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/: selbias, trim_array and crossings):
 
     make test
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy and pytest from PyPI into build/venv), builds the co-simulation library and the tables, runs `make test` and prints `signoff/pending`. Its measured wall time on 8 cores was 7 minutes 24 seconds (444 s from its own clock), in a fresh clone with an empty HOME.
+The block benches at the crossed corners, outside CI:
+
+    make crossings
+
+`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was CIWALL, in a fresh clone with an empty HOME.
 
 ## 4 Sign-off
 
