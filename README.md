@@ -17,39 +17,39 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the local sign-off runs of commit 81f85a6 (`signoff run signoff/selbias.toml -v`) and of commit 432b5e2 (`signoff run signoff/trim_array.toml`), whose analog sources are the same, the same commands that CI runs. Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout, and the logic is co-simulated. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of the sign-off run in CI (`.ci/run` on a fresh clone of commit a9517c3, which runs `signoff run` on signoff/selbias.toml, signoff/trim_array.toml and signoff/crossings.toml). Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout ("schematic, extracted array" in the last column), and the logic is co-simulated. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.018 LSB | tt, 60 kOhm |
-| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.37 LSB | tt, 48 kOhm |
-| Trimmed output error, nominal devices (error_pct) | at most 7% | 0.84% | tt, 48 kOhm |
-| Half a step plus copy error (bound_pct, own row) | at most 7% | 3.00% | fast, 72 kOhm |
-| Comparator trip point, three sigma | within 42 mV (stretch) | 3.69, 3.61 and 3.59 mV | tt, slow, fast |
-| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow |
-| Sink to copy ratio, three sigma | within 7% (stretch) | -3.13%, -3.28% and -2.83% | tt, slow, fast |
-| Source to copy ratio, three sigma | within 7% (stretch) | -1.97%, -2.11% and -1.94% | tt, slow, fast |
-| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 120.0 | slow |
-| Accuracy goal, trimmed error plus mismatch | at most 7% | 4.74% | all corners |
-| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 6.90% | all corners |
-| Calibration time from the ramp crossing 1.08 V | at most 60 us | 20.3 us | fast |
-| Wake settling to 2%, code held | at most 10 us | 6.08 us | slow |
-| Analog supply current asleep | at most 200 nA | 101 nA | fast |
-| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.21%/V | fast |
-| Analog supply current less the outputs | at most 80 uA | 50.0 uA | tt, 60 kOhm |
-| Reference start-up to 2% | at most 20 us | 8.15 us | slow |
-| Start-up injection once running | at most 1% | 0.17% | fast |
-| Reference loop gain | at most 0.8 | 0.48 | fast |
-| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 6.44 us | fast |
-| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.19 us to 6.35 us | fast to slow |
-| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners |
-| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm |
-| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 238, 246 and 211 ns | tt, slow, fast |
-| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.126 step | tt |
-| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array |
-| Untrimmed error at code 54 | none | -41% to +121% | slow to fast |
-| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners |
-| Trimmed output drift after calibration | none | 0.51 to 0.91 %/K | fast to slow |
+| Figure | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.018 LSB | tt, 60 kOhm | schematic, extracted array |
+| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.37 LSB | tt, 48 kOhm | schematic, extracted array |
+| Trimmed output error, nominal devices (error_pct) | at most 7% | 0.84% | tt, 48 kOhm | schematic, extracted array |
+| Half a step plus copy error (bound_pct, own row) | at most 7% | 3.00% | fast, 72 kOhm | schematic, extracted array |
+| Comparator trip point, three sigma | within 42 mV (stretch) | 3.69, 3.61 and 3.59 mV | tt, slow, fast | schematic |
+| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow | schematic |
+| Sink to copy ratio, three sigma | within 7% (stretch) | -3.13%, -3.28% and -2.83% | tt, slow, fast | schematic, extracted array |
+| Source to copy ratio, three sigma | within 7% (stretch) | -1.97%, -2.11% and -1.94% | tt, slow, fast | schematic, extracted array |
+| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 120.0 | slow | schematic, extracted array |
+| Accuracy goal, trimmed error plus mismatch | at most 7% | 4.74% | all corners | schematic, extracted array |
+| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 6.90% | all corners | schematic, extracted array |
+| Calibration time from the ramp crossing 1.08 V | at most 60 us | 20.3 us | fast | schematic, extracted array |
+| Wake settling to 2%, code held | at most 10 us | 6.08 us | slow | schematic, extracted array |
+| Analog supply current asleep | at most 200 nA | 101 nA | fast | schematic, extracted array |
+| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.21%/V | fast | schematic, extracted array |
+| Analog supply current less the outputs | at most 80 uA | 50.0 uA | tt, 60 kOhm | schematic, extracted array |
+| Reference start-up to 2% | at most 20 us | 8.15 us | slow | schematic |
+| Start-up injection once running | at most 1% | 0.17% | fast | schematic |
+| Reference loop gain | at most 0.8 | 0.48 | fast | schematic |
+| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 6.44 us | fast | schematic |
+| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.19 us to 6.35 us | fast to slow | schematic |
+| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners | schematic, extracted array |
+| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm | schematic, extracted array |
+| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 238, 246 and 211 ns | tt, slow, fast | extracted array, other blocks schematic |
+| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.126 step | tt | extracted array, other blocks schematic |
+| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array | drawn layout |
+| Untrimmed error at code 54 | none | -41% to +121% | slow to fast | schematic, extracted array |
+| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners | schematic, extracted array |
+| Trimmed output drift after calibration | none | 0.51 to 0.91 %/K | fast to slow | schematic, extracted array |
 
 The trim array has zero DRC errors in the kit's KLayout decks and matches its schematic in LVS (225 devices, 11 ports), with 566 fF of extracted wiring. The extracted array moves the figures very little, because its drains feed the low-impedance cascode sources of the switches: with the schematic array the DAC settles in 237.7, 246.2 and 210.9 ns (against 237.6, 246.1 and 210.9 ns extracted), and the typical calibration at 60 kOhm reads loop_error_lsb 0.0176 against 0.0184.
 
@@ -100,7 +100,7 @@ The block benches at the crossed corners, outside CI:
 
     make crossings
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was CIWALL, in a fresh clone with an empty HOME.
+`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 38 minutes 1 second (2281 s from its own clock), in a fresh clone with an empty HOME, of which the sign-off of selbias took 27 minutes. That is over the 30 minutes that CI aims at, and the 120 mismatch samples of the comparator and copy-ratio rows take most of it.
 
 ## 4 Sign-off
 
