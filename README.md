@@ -100,7 +100,7 @@ The block benches at the crossed corners, outside CI:
 
     make crossings
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 38 minutes 1 second (2281 s from its own clock), in a fresh clone with an empty HOME, of which the sign-off of selbias took 27 minutes. That is over the 30 minutes that CI aims at, and the 120 mismatch samples of the comparator and copy-ratio rows take most of it.
+`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 38 minutes 1 second (2281 s from its own clock), in a fresh clone with an empty HOME, of which the sign-off of selbias took 27 minutes. That is over the 30 minutes that CI aims at.
 
 ## 4 Sign-off
 
