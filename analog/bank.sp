@@ -78,7 +78,7 @@ XNT_G    pt2     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34
 XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=9.9u   l=8.5u ng=1 as=3.37p ad=3.37p ps=20.5u pd=20.5u ; quarter unit
 XPT_D    vgt     vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u   ; quarter PMOS unit
 XPT_M    vbnc    vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u
-XNB_D    vbnc    vbnc    VSS     VSS  sg13_lv_nmos w=2.4u   l=10u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; gm/ID 7.5, unit VDS near 0.15 V at slow and 0.22 V at fast
+XNB_D    vbnc    vbnc    VSS     VSS  sg13_lv_nmos w=2.4u   l=10u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; wider for less unit VDS at fast, about 0.15 V at slow and 0.22 V at fast
 
 * Power-down clamps
 XPD_GN   IMASTER PD      VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -223,3 +223,18 @@ CALEN through the bank's HOLD input, and a clamp holds the sink gates low
 while it is open, so the sinks are off for the whole calibration and rejoin
 IMASTER once READY rises. The verify cycle is undisturbed, and trim_bound
 reads 3.04% there.
+
+20. Bench slips of the drawn array and the drift run
+----------------------------------------------------
+
+The first dac_step post script cut its settling window at the instant of the
+code change, which lay between two time points, so the window began after
+its own start and the measure stopped. The window now starts at the sample
+before the change. In the untrimmed deck, a vector made with ``let`` after
+the code 64 run was gone once a ``reset`` had started a new plot, and the
+``alterparam`` that set the trimmed code read nothing. The value is now kept
+in a control variable at once. An input unit 3 um long fed output units
+8.5 um long in one trial of the bank, and their threshold difference made the
+copy carry 1.6 times the input current at the slow corner against 1.12 at the
+fast one, which would have moved every needed code. The input unit and the
+taps now have the output unit's length.
