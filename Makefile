@@ -30,6 +30,20 @@ $(COSIM_LIB): $(COSIM_SOURCES) Makefile
 	test -f $@
 
 # ------------------------------------------------------------------------------
+# Verilog-A model of the loop
+# ------------------------------------------------------------------------------
+
+MODEL_OSDI := build/model/selbias.osdi
+
+.PHONY: model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/selbias.va Makefile
+	mkdir -p $(dir $@)
+	openvaf model/selbias.va -o $@
+	test -f $@
+
+# ------------------------------------------------------------------------------
 # Sizing tables
 # ------------------------------------------------------------------------------
 
