@@ -5,6 +5,26 @@
 SHELL := /bin/bash
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# The post scripts run as python3 from the PATH, so every recipe puts the
+# project's environment first. A fresh checkout gets it on the first target
+# that needs it.
+
+VENV       := build/venv
+VENV_STAMP := $(VENV)/.installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: venv
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
 # Co-simulation library of the SAR logic
 # ------------------------------------------------------------------------------
 # vlnggen names its library after the first argument ending in .v, and from .sv
@@ -52,11 +72,11 @@ $(MODEL_OSDI): model/selbias.va Makefile
 # than two simulators.
 
 .PHONY: tables delays
-tables:
+tables: $(VENV_STAMP)
 	python3 sizing/extract.py --jobs 2
 	python3 sizing/delay.py --jobs 2
 
-delays:
+delays: $(VENV_STAMP)
 	python3 sizing/delay.py --jobs 2
 
 # ------------------------------------------------------------------------------
@@ -64,11 +84,9 @@ delays:
 # ------------------------------------------------------------------------------
 # The script needs gdstk, which CI installs into build/venv.
 
-LAYOUT_PYTHON := $(firstword $(wildcard build/venv/bin/python) python3)
-
 .PHONY: layout
-layout:
-	$(LAYOUT_PYTHON) layout/trim_array.py
+layout: $(VENV_STAMP)
+	python3 layout/trim_array.py
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -79,10 +97,10 @@ layout:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: powerup test
-powerup: cosim layout
+powerup: $(VENV_STAMP) cosim layout
 	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
 
-test: cosim layout
+test: $(VENV_STAMP) cosim model layout
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -93,5 +111,5 @@ test: cosim layout
 # kept in build/signoff/crossings, and doc/crossings.rst records the results.
 
 .PHONY: crossings
-crossings: cosim layout
+crossings: $(VENV_STAMP) cosim layout
 	signoff run sweeps/crossings.toml

@@ -19,7 +19,7 @@ module selbias_loop(vdd, vss, code0, code1, code2, code3, code4, code5, code6,
     // Parameters from the block runs
     parameter real i0     = 12e-6 from (0:inf);    // master current at code 64
     parameter real ratio  = 1.0   from (0:inf);    // calibration copy over master
-    parameter real ihalf  = 94e-9 from [0:inf);    // half-LSB current at the pin
+    parameter real ihalf  = 94e-9 from [0:inf);    // half-LSB sink on the pin
     parameter real offset = 0.0;                   // comparator trip point less VREF
 
     // Shape of the transitions
@@ -39,10 +39,11 @@ module selbias_loop(vdd, vss, code0, code1, code2, code3, code4, code5, code6,
         master = i0 * code / 64;
 
         // Calibration copy into the pin
-        // The current fades over the last vknee below VDDA, as the copy's
+        // The half-LSB sink takes its current from the copy while HALFEN is
+        // high, so the search rounds to the nearest code. The current fades over the last vknee below VDDA, as the copy's
         // cascode leaves saturation, so a high code cannot push the pin above
         // the supply.
-        current  = ratio * master + ihalf * `LEVEL(halfen);
+        current  = ratio * master - ihalf * `LEVEL(halfen);
         headroom = 0.5 * (1.0 + tanh((V(vdd, pin) - vknee) / vround));
         I(vdd, pin) <+ current * headroom;
 

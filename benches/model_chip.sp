@@ -1,0 +1,32 @@
+selbias model chip: whole transistor circuit, calibration against RBIAS
+
+* ==============================================================================
+* model_chip.sp : transistor calibration beside the loop model
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* As in the power-up bench, cut short after READY, which comes before 30 us at
+* every corner.
+
+.param tramp = 10u
+VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
+VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
+VSLEEP sleep_src 0 0
+
+.include $ROOT/benches/selbias_tb.inc
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(rbias) v(vref) v(l_ready) v(l_halfen) v(l_calen)
++    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
+tran 10n 34u 0 20n uic
+write model_chip.raw
+.endc
+
+.end
