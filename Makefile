@@ -44,6 +44,29 @@ $(MODEL_OSDI): model/selbias.va Makefile
 	test -f $@
 
 # ------------------------------------------------------------------------------
+# Logic benches
+# ------------------------------------------------------------------------------
+# signoff passes its run folder as LOGIC_BUILD. vvp exits cleanly after a bench
+# that found failures, so a run only fails here when a figure line is missing,
+# and the figures themselves are judged by the rows.
+
+LOGIC_BUILD   ?= build/logic
+LOGIC_BENCHES := sar_bench sar_reset
+
+sar_bench: LOGIC_FIGURES := failures checks
+sar_reset: LOGIC_FIGURES := unknown_bits
+
+.PHONY: $(LOGIC_BENCHES)
+$(LOGIC_BENCHES): %: logic/tb/%.sv logic/sar.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BUILD)/$@.vvp -s $@ logic/tb/$@.sv logic/sar.sv
+	set -o pipefail; vvp -n $(LOGIC_BUILD)/$@.vvp | tee $(LOGIC_BUILD)/$@.log
+	for figure in $(LOGIC_FIGURES); do \
+	    grep -Eq "^$$figure = [0-9]+$$" $(LOGIC_BUILD)/$@.log \
+	        || { echo "$@ printed no line '$$figure = N'" >&2; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------------------
 # Sizing tables
 # ------------------------------------------------------------------------------
 
