@@ -245,19 +245,19 @@ module sar_bench;
 
     // Follows one search edge by edge from the release of rst_n. Sleep rises
     // at sleep_edge and falls at wake_edge, and rst_n falls at reset_edge, each
-    // phase ns after that edge (edge 0 lies between the release and the first
-    // rising edge). A search interrupted by reset returns just after rst_n falls.
+    // phase ns after that edge. Edge 0 stands for the release itself, which
+    // lies 200 ns after a rising edge, so that reset falls 50 ns earlier. A
+    // search interrupted by reset returns just after rst_n falls.
     task automatic follow(input int low, input int high, input int sleep_edge,
                           input int wake_edge, input int reset_edge, input int phase);
-        logic [6:0] held, expected, mask, final_code;
+        logic [6:0] held, expected, mask;
         logic       expect_cal, expect_half, expect_ready;
         int         bit_index, expect_pulses, wait_left;
 
         pulses     = 0;
         held       = START_CODE;
-        final_code = 'x;
         if (reset_edge == 0) begin
-            #300 rst_n = 1'b0;
+            #(phase - 50) rst_n = 1'b0;
             return;
         end
 
@@ -317,7 +317,6 @@ module sar_bench;
                   $sformatf("edge %0d: %0d cmp_clk pulses, expected %0d", edge_count, pulses, expect_pulses));
 
             if (edge_count == EDGE_READY) begin
-                final_code = code;
                 check(^code !== 1'bx && code >= low && code <= high,
                       $sformatf("final code %0d, expected %0d to %0d", code, low, high));
                 searches++;
@@ -339,7 +338,7 @@ module sar_bench;
     // Cases
     // =========================================================================
 
-    int   corner, on_trip, below, tie_low, tie_high, ties_before;
+    int   corner, below, tie_low, tie_high, ties_before;
     real  target, offset, gain, half_steps;
 
     initial begin

@@ -88,8 +88,8 @@ module sar_reset;
 
     // The design is brought to the state at request rising edges after the
     // release of rst_n, with cmp held at level all the way, and rst_n falls
-    // phase ns after that edge (edge 0 lies between the release and the first
-    // rising edge).
+    // phase ns after that edge. Edge 0 stands for the release itself, which
+    // lies 200 ns after a rising edge, so that case falls 50 ns earlier.
     task automatic reset_from(input int request, input int phase, input logic asleep,
                               input logic level);
         case_name = $sformatf("edge %0d phase %0d sleep %b cmp %b", request, phase, asleep, level);
@@ -106,7 +106,7 @@ module sar_reset;
 
         // Approach
         if (request == 0) begin
-            #349;
+            #(phase - 50 - 1);
         end else begin
             repeat (request) @(posedge clk);
             #(phase - 1);
