@@ -6,11 +6,11 @@ selbias noise: output current noise of one sink after calibration
 
 .include $ROOT/analog/trim_dac.sp
 
-* ngspice's devices make no noise in a transient, so this bench estimates the
-* output noise from a .noise analysis of the calibrated circuit at its
-* operating point. After calibration no clocked circuit runs: the comparator's
-* clock is stopped and the code is held, so the small-signal circuit is the
-* reference, the DAC at its code and the bank.
+* ngspice's devices are silent in a transient, so the output noise is an
+* estimate from a .noise analysis of the calibrated, static circuit. No clocked
+* circuit runs after calibration, because the comparator's clock stops and the
+* code is held, so the reference, the DAC at its code and the bank are all that
+* is simulated.
 
 * ------------------------------------------------------------------------------
 * Code
