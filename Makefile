@@ -95,3 +95,16 @@ test: cosim layout
 .PHONY: crossings
 crossings: cosim layout
 	signoff run sweeps/crossings.toml
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# plots reads a finished sign-off run of selbias (RUN) and writes doc/*.png.
+# The script needs matplotlib, which CI installs into build/venv.
+
+RUN         ?= build/signoff/selbias
+PLOT_PYTHON := $(firstword $(wildcard build/venv/bin/python) python3)
+
+.PHONY: plots
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(RUN)
