@@ -136,3 +136,16 @@ test: $(VENV_STAMP) cosim model layout
 .PHONY: crossings
 crossings: $(VENV_STAMP) cosim layout
 	signoff run sweeps/crossings.toml
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# plots reads a finished sign-off run of selbias (RUN) and writes doc/*.png.
+# The script needs matplotlib, which CI installs into build/venv.
+
+RUN         ?= build/signoff/selbias
+PLOT_PYTHON := $(firstword $(wildcard build/venv/bin/python) python3)
+
+.PHONY: plots
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(RUN)
