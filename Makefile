@@ -91,16 +91,18 @@ $(LOGIC_BENCHES): %: logic/tb/%.sv logic/sar.sv
 # ------------------------------------------------------------------------------
 
 # gm/ID tables in build/gmid and delay tables in build/delay. The scripts run
-# one after the other with two ngspice jobs each, so a build never holds more
-# than two simulators.
+# one after the other with JOBS ngspice runs each. Two leave room for other
+# work on a shared machine; CI gives every core.
+
+JOBS ?= 2
 
 .PHONY: tables delays
 tables: $(VENV_STAMP)
-	python3 sizing/extract.py --jobs 2
-	python3 sizing/delay.py --jobs 2
+	python3 sizing/extract.py --jobs $(JOBS)
+	python3 sizing/delay.py --jobs $(JOBS)
 
 delays: $(VENV_STAMP)
-	python3 sizing/delay.py --jobs 2
+	python3 sizing/delay.py --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Drawn trim array
@@ -143,9 +145,8 @@ crossings: $(VENV_STAMP) cosim layout
 # plots reads a finished sign-off run of selbias (RUN) and writes doc/*.png.
 # The script needs matplotlib, which CI installs into build/venv.
 
-RUN         ?= build/signoff/selbias
-PLOT_PYTHON := $(firstword $(wildcard build/venv/bin/python) python3)
+RUN ?= build/signoff/selbias
 
 .PHONY: plots
-plots:
-	$(PLOT_PYTHON) doc/plots.py $(RUN)
+plots: $(VENV_STAMP)
+	python3 doc/plots.py $(RUN)
