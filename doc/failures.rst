@@ -238,3 +238,38 @@ in a control variable at once. An input unit 3 um long fed output units
 copy carry 1.6 times the input current at the slow corner against 1.12 at the
 fast one, which would have moved every needed code. The input unit and the
 taps now have the output unit's length.
+
+21. POR delay at the hot crossings
+----------------------------------
+
+RSTN rises 2.47 us after the reference starts at fast_hot_low and 2.56 us at
+slow_bcs_hot, against the project's window of 3 us to 10 us, while the cold
+crossings take up to 8.55 us (``make crossings``). Three attempts were run
+with the por_cycle deck at the four crossings (one drop of 100 us, awake),
+each in a copy of the project:
+
+1. The trigger's level-shift diode XTD drawn 1 um wide instead of 16 um in
+   total, to raise the trip point most where the threshold is highest. The
+   delay ran from 1.88 us (slow_bcs_hot) to 7.00 us (fast_wcs_cold), a ratio
+   of 3.7, so the shift widened the spread.
+2. XTD drawn 64 um wide in 16 fingers, for less shift. The delay ran from
+   2.55 us (fast_hot_low) to 8.98 us (fast_wcs_cold), a ratio of 3.5.
+3. A trip level a resistor drop below VDDA, set by a second copy of the
+   reference current (rhigh 0.5 um by 250 um), with a PMOS trigger on the
+   timing node, so the swing grows with the current and the delay tends to
+   R times C. With a pull-down mirrored from VBN the trip node floated high
+   before the reference started at fast_hot_low and gave no reset. With an
+   added pull-down gated by the timing node, the delay ran from 2.45 us
+   (fast_hot_low) to 11.9 us (slow_cold_high).
+
+The spread comes from the reference current, which grows about 3.9 times
+from the cold to the hot corners, and from the supply ramp, which keeps
+lifting the timing node through the capacitor after the reference starts.
+At the cold corners the reference starts earlier in the ramp, so the node
+has further to fall. A trip tweak does not remove either cause. A timing
+capacitor to VSS, charged by a PMOS copy towards a resistor-set level,
+removes the ramp's coupling and is the next design to try. The row stays
+open with its best figure of 2.47 us, from the design as built, and the
+calibration is unaffected, because the synchroniser and the eight settling
+cycles add 10 us after RSTN and the reference settles within 9.2 us at every
+crossing.
