@@ -3,8 +3,11 @@
 # rules.py : latch-up and wide-metal spacing checks
 # ==============================================================================
 """Usage: $PYTHON_EXE layout/rules.py [GDS [TOP]]
+       $PYTHON_EXE layout/rules.py GDS TOP GDS TOP ...
 
-Prints lub_* and *_space_* figures as name = number.
+Prints lub_* and *_space_* figures as name = number. With several layouts,
+each layout's figures carry its top cell's name in front, and lub_* and
+metal_space_* are totals.
 """
 
 import math
@@ -161,42 +164,93 @@ def spacing(drawing, layer, tiers, outside=None):
 # Report
 # ==============================================================================
 
-def main(arguments):
-    if len(arguments) > 2:
-        raise RuleError("usage: rules.py [GDS [TOP]]")
-    path = Path(arguments[0]) if arguments else DEFAULT_GDS
-    top_name = arguments[1] if len(arguments) > 1 else DEFAULT_TOP
-
-    layers = kit_layers()
+def measure(path, top_name, layers):
     layout, top = read_layout(path, top_name)
     drawing = Drawing(layout, top, layers)
-    lines = []
-
-    # LU.b
-    shapes, ties, violations = latchup(drawing)
-    lines.append(f"lub_shapes = {shapes}")
-    lines.append(f"lub_ties = {ties}")
-    if shapes:
-        lines.append(f"lub_violations = {violations}")
-    else:
-        lines.append("lub: nothing measured, no N+ area outside an N-well")
-
-    # Wide-metal spacing
-    total_shapes = total_violations = 0
+    lub = latchup(drawing)
+    metal = []
     for label, layer, tiers in SPACING:
         outside = drawing.region("IND.drawing") if label == "topmetal2" else None
-        shapes, violations = spacing(drawing, layer, tiers, outside)
-        lines.append(f"{label}_space_shapes = {shapes}")
-        if shapes:
-            lines.append(f"{label}_space_violations = {violations}")
-        total_shapes += shapes
-        total_violations += violations
-    lines.append(f"metal_space_shapes = {total_shapes}")
-    if total_shapes:
-        lines.append(f"metal_space_violations = {total_violations}")
-    else:
-        lines.append("metal_space: nothing measured, no line wider than its rule's width")
+        metal.append((label, *spacing(drawing, layer, tiers, outside)))
+    return lub, metal
 
+
+def layout_lines(lub, metal, prefix="", owner=""):
+    shapes, ties, violations = lub
+    lines = [f"{prefix}lub_shapes = {shapes}", f"{prefix}lub_ties = {ties}"]
+    if shapes:
+        lines.append(f"{prefix}lub_violations = {violations}")
+    else:
+        lines.append(f"{owner}lub: nothing measured, no N+ area outside an N-well")
+
+    for label, shapes, violations in metal:
+        lines.append(f"{prefix}{label}_space_shapes = {shapes}")
+        if shapes:
+            lines.append(f"{prefix}{label}_space_violations = {violations}")
+
+    shapes = sum(shapes for _, shapes, _ in metal)
+    lines.append(f"{prefix}metal_space_shapes = {shapes}")
+    if shapes:
+        lines.append(f"{prefix}metal_space_violations = {sum(v for _, _, v in metal)}")
+    else:
+        lines.append(f"{owner}metal_space: nothing measured, no line wider than its rule's width")
+    return lines
+
+
+# A layout with nothing to measure for a rule is left out of that rule's
+# total and named, so the total never rests on it.
+
+def total_lines(results):
+    lines = []
+    measured = [(top, lub) for top, lub, _ in results if lub[0]]
+    lines.append(f"lub_shapes = {sum(lub[0] for _, lub, _ in results)}")
+    lines.append(f"lub_ties = {sum(lub[1] for _, lub, _ in results)}")
+    if measured:
+        lines.append(f"lub_violations = {sum(lub[2] for _, lub in measured)}")
+    else:
+        lines.append("lub: nothing measured, no N+ area outside an N-well in any layout")
+    for top, lub, _ in results:
+        if not lub[0]:
+            lines.append(f"lub: {top} has no N+ area outside an N-well and is left out of the total")
+
+    counts = [(top, sum(s for _, s, _ in metal), sum(v for _, _, v in metal)) for top, _, metal in results]
+    lines.append(f"metal_space_shapes = {sum(shapes for _, shapes, _ in counts)}")
+    if any(shapes for _, shapes, _ in counts):
+        lines.append(f"metal_space_violations = {sum(v for _, shapes, v in counts if shapes)}")
+    else:
+        lines.append("metal_space: nothing measured, no line wider than its rule's width in any layout")
+    for top, shapes, _ in counts:
+        if not shapes:
+            lines.append(f"metal_space: {top} has no line wider than its rule's width and is left out of the total")
+    return lines
+
+
+def main(arguments):
+    if len(arguments) <= 2:
+        path = Path(arguments[0]) if arguments else DEFAULT_GDS
+        top_name = arguments[1] if len(arguments) > 1 else DEFAULT_TOP
+        pairs = [(path, top_name)]
+    elif len(arguments) % 2 == 0:
+        pairs = [(Path(arguments[k]), arguments[k + 1]) for k in range(0, len(arguments), 2)]
+    else:
+        raise RuleError("usage: rules.py [GDS [TOP]] or rules.py GDS TOP GDS TOP ...")
+
+    tops = [top for _, top in pairs]
+    repeated = sorted({top for top in tops if tops.count(top) > 1})
+    if repeated:
+        raise RuleError(f"top cell {', '.join(repeated)} given twice, so its figures would clash")
+
+    layers = kit_layers()
+    results = [(top, *measure(path, top, layers)) for path, top in pairs]
+
+    if len(results) == 1:
+        _, lub, metal = results[0]
+        lines = layout_lines(lub, metal)
+    else:
+        lines = []
+        for top, lub, metal in results:
+            lines += layout_lines(lub, metal, f"{top}_", f"{top} ")
+        lines += total_lines(results)
     print("\n".join(lines))
 
 

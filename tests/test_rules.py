@@ -56,23 +56,38 @@ def draw(folder, shapes, top=TOP):
     for layer, (x0, y0, x1, y1) in shapes:
         number, datatype = LAYERS[layer]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    path = folder / "case.gds"
+    path = folder / f"{top}.gds"
     library.write_gds(path)
     return path
 
 
 def run(path, top=TOP, environment=None):
-    command = [PYTHON, str(SCRIPT), str(path), top]
+    return run_layouts([(path, top)], environment)
+
+
+def run_layouts(pairs, environment=None):
+    command = [PYTHON, str(SCRIPT)] + [str(item) for pair in pairs for item in pair]
     return subprocess.run(command, capture_output=True, text=True, timeout=120,
                           env=environment or os.environ.copy())
 
 
-def measure(folder, shapes):
-    result = run(draw(folder, shapes))
+def figures_of(result):
     if result.returncode != 0:
         pytest.fail(f"rules.py exited {result.returncode}\n{result.stdout}\n{result.stderr}")
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return figures, result.stdout
+
+
+def measure(folder, shapes):
+    return figures_of(run(draw(folder, shapes)))
+
+
+def pmos_only():
+    return [("nwell", (0, 0, 10, 10)),
+            ("activ", (2, 2, 4, 3)), ("psd", (1.8, 1.8, 4.2, 3.2)),
+            ("cont", (2.2, 2.4, 2.36, 2.56)),
+            ("activ", (6, 6, 7, 7)), ("nsd", (5.9, 5.9, 7.1, 7.1)),
+            ("cont", (6.42, 6.42, 6.58, 6.58))]
 
 
 def nmos(x0, y0, x1, y1):
@@ -134,12 +149,7 @@ def test_bare_activ_is_nplus(tmp_path):
 
 def test_nplus_inside_nwell_only(tmp_path):
     """A PMOS and an N-well tap, 50 um from anything, give LU.b nothing to measure."""
-    shapes = [("nwell", (0, 0, 10, 10)),
-              ("activ", (2, 2, 4, 3)), ("psd", (1.8, 1.8, 4.2, 3.2)),
-              ("cont", (2.2, 2.4, 2.36, 2.56)),
-              ("activ", (6, 6, 7, 7)), ("nsd", (5.9, 5.9, 7.1, 7.1)),
-              ("cont", (6.42, 6.42, 6.58, 6.58))]
-    figures, text = measure(tmp_path, shapes)
+    figures, text = measure(tmp_path, pmos_only())
     assert figures["lub_shapes"] == 0
     assert "lub_violations" not in figures
     assert "lub: nothing measured" in text
@@ -241,6 +251,68 @@ def test_topmetal2_inductor(tmp_path):
     figures, _ = measure(tmp_path, shapes)
     assert figures["topmetal2_space_shapes"] == 0
     assert "topmetal2_space_violations" not in figures
+
+
+# ==============================================================================
+# Several layouts
+# ==============================================================================
+# The array holds a PMOS, a tap and a Metal1 gap of 0.21 um, the logic an
+# NMOS 21 um from its tie. Each total counts only the layouts that have
+# something to measure for its rule.
+
+def test_two_layouts(tmp_path):
+    array = draw(tmp_path, pmos_only() + pair("metal1", 0.21), top="array")
+    logic = draw(tmp_path, nmos(0, 0, 2, 1) + tie(21, 0), top="logic")
+    figures, text = figures_of(run_layouts([(array, "array"), (logic, "logic")]))
+
+    assert figures["array_lub_shapes"] == 0
+    assert "array_lub_violations" not in figures
+    assert "array lub: nothing measured" in text
+    assert figures["logic_lub_shapes"] == 1
+    assert figures["logic_lub_violations"] == 1
+    assert figures["lub_shapes"] == 1
+    assert figures["lub_violations"] == 1
+    assert "lub: array has no N+ area" in text
+
+    assert figures["array_metal1_space_violations"] == 1
+    assert figures["logic_metal_space_shapes"] == 0
+    assert "logic_metal_space_violations" not in figures
+    assert figures["metal_space_shapes"] == 1
+    assert figures["metal_space_violations"] == 1
+    assert "metal_space: logic has no line" in text
+
+
+def test_two_layouts_without_nplus(tmp_path):
+    first = draw(tmp_path, pmos_only(), top="first")
+    second = draw(tmp_path, pmos_only(), top="second")
+    figures, text = figures_of(run_layouts([(first, "first"), (second, "second")]))
+    assert figures["lub_shapes"] == 0
+    assert "lub_violations" not in figures
+    assert "metal_space_violations" not in figures
+    assert "no N+ area outside an N-well in any layout" in text
+
+
+def test_layout_without_top(tmp_path):
+    first = draw(tmp_path, pmos_only(), top="first")
+    result = subprocess.run([PYTHON, str(SCRIPT), str(first), "first", str(first)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
+
+
+def test_repeated_top(tmp_path):
+    first = draw(tmp_path, pmos_only(), top="first")
+    result = run_layouts([(first, "first"), (first, "first")])
+    assert result.returncode != 0
+    assert "given twice" in result.stderr
+
+
+def test_second_layout_missing(tmp_path):
+    first = draw(tmp_path, pmos_only(), top="first")
+    result = run_layouts([(first, "first"), (tmp_path / "absent.gds", "absent")])
+    assert result.returncode != 0
+    assert "does not exist" in result.stderr
+    assert "_violations" not in result.stdout
 
 
 # ==============================================================================
