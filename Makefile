@@ -71,6 +71,18 @@ layout:
 	$(LAYOUT_PYTHON) layout/trim_array.py
 
 # ------------------------------------------------------------------------------
+# Routed SAR logic
+# ------------------------------------------------------------------------------
+# The kit's OpenROAD flow under $(FLOW_HOME), on two threads. The rule bench
+# reads the routed GDS from build/flow/results/ihp-sg13g2/sar/base.
+
+FLOW_DIR := build/flow
+
+.PHONY: flow
+flow:
+	python3 flow/run.py $(FLOW_DIR)
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 # powerup runs one calibration at the typical corner with 60 kOhm and prints
