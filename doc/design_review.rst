@@ -9,9 +9,10 @@ Design review
 ----------
 
 The plan was reviewed before design, and a second reading of the plan and the
-specification followed. Every finding below held for the plan, was fixed in
-the design or its measurement, and is covered by the test or run named in the
-last column. Runs are benches of ``signoff run signoff/selbias.toml``, whose
+specification followed. Every finding below held for the plan or the design
+as it was then, and is covered by the test or run named in the last column.
+Each was fixed in the design or its measurement, except DR-23 and DR-24,
+whose fix column gives the reason. Runs are benches of ``signoff run signoff/selbias.toml``, whose
 rows give the figures, and tests are pytest cases under ``tests/``.
 
 The following table lists the findings of the first review.
@@ -174,8 +175,13 @@ every corner and of the plan's later parts.
      - A continuous model comparator flips within a clock period, so the
        model's search oscillates.
      - serious
-     - Belongs to the model, which is not built yet.
-     - not covered yet, the model is listed in pending
+     - The model's threshold output is sampled by an XSPICE d_dff clocked by
+       CMPCLK between the model and the logic, as the SR latch holds its
+       decision. The Icarus model decides on the rising edge of cmp_clk and
+       holds, and sar_bench checks that cmp changes only 2 ns after that
+       edge.
+     - bench ``model`` (row ``model_code``), bench ``sar_bench`` (rows
+       ``logic_failures`` and ``logic_checks``)
    * - DR-16
      - A settling row on a one-step code change cannot fail, and the
        calibration copy settled within 0.1 step of a 32-step change in
@@ -196,8 +202,9 @@ every corner and of the plan's later parts.
      - The rule script prints the shapes it measured for each rule and prints
        no violation count for a rule with nothing to measure, so its row
        stays unmeasured. Its tests lie on both sides of every limit and tier.
-     - bench ``rules``, rows ``metal_space`` and ``latchup`` (the latter open
-       until the routed logic exists), tests in tests/test_rules.py
+     - bench ``rules`` on the drawn array and the routed SAR, whose 1371 N+
+       areas and 11 substrate ties LU.b measures, rows ``metal_space`` and
+       ``latchup``, tests in tests/test_rules.py
    * - DR-18
      - With RS enlarged, the threshold mismatch of M1 and M2 still gives I0
        about 1%, and the code needed at the slow corner with 48 kOhm reaches
@@ -222,3 +229,55 @@ every corner and of the plan's later parts.
      - The untrimmed bench runs each corner's trimmed code for 60 kOhm at
        -20 C, 27 C and 85 C and prints drift_after_trim_pct_per_k.
      - bench ``untrimmed``, row ``drift_after_trim``
+
+The following table lists the cases found while building the model, the logic
+benches and the flow. Each was met in a run named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - The first model added the half-LSB current to the pin, where the bank
+       sinks it, so the model's search truncated and ended one code below
+       the transistors (52 against 53 at the typical corner with 60 kOhm).
+       A difference of one code still meets model_code, so the row alone
+       would not show it. The block run read the current as -105 nA and the
+       model refused it as out of range.
+     - moderate
+     - The model subtracts ihalf while HALFEN is high, and the block run
+       measures it as the copy current less the copy current with HALFEN
+       high. The parameter's range refuses a negative value.
+     - bench ``model`` (equal codes at the typical and fast corners), bench
+       ``sar_bench``, whose loop model sinks the half step
+   * - DR-22
+     - Synthesis through slang folded the reset of the clock-gate latch into
+       a NAND on the clock, which gave an inferred gating hold miss of
+       -499.8 ns and stopped the clock tree with RSZ-0060.
+     - moderate
+     - Yosys' own reader keeps the latch, which maps onto sg13g2_dllrq_1
+       with clk on its gate. The SDC writes the gate's setup and hold as a
+       data check, since OpenSTA infers none on a gate that drives a port.
+     - bench ``sar_flow``, rows ``flow_violations`` and ``flow_slack``
+   * - DR-23
+     - On wake the outputs overshoot to about 4 to 9 times their final
+       current for about 1 us before settling, and no row bounds it.
+     - moderate
+     - None in this release. The wake settling row is met, and the datasheet
+       gives the overshoot so that a load that cannot take it waits for it
+       to pass.
+     - bench ``wake``, datasheet section 4
+   * - DR-24
+     - The model ends one code below the transistors at the slow corner with
+       48 kOhm and 60 kOhm (115 and 92 against 116 and 93), because the DAC
+       and the copy carry about 0.5% less at code 116 than I0 x code / 64.
+     - minor
+     - None. The row allows one code, and the model keeps the linear DAC of
+       its definition. A gain term from a second block code would remove
+       the difference.
+     - bench ``model``, row ``model_code``
