@@ -120,16 +120,22 @@ layout: $(VENV_STAMP)
 # reads the routed GDS from build/flow/results/ihp-sg13g2/sar/base.
 
 FLOW_DIR := build/flow
+FLOW_GDS := $(FLOW_DIR)/results/ihp-sg13g2/sar/base/6_final.gds
 
 .PHONY: flow
-flow:
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): logic/sar.sv $(wildcard flow/*) $(VENV_STAMP)
 	python3 flow/run.py $(FLOW_DIR)
+	test -f $@
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 # powerup runs one calibration at the typical corner with 60 kOhm and prints
-# the final code, the calibration time and the six output currents.
+# the final code, the calibration time and the six output currents. test runs
+# every configuration at once, so the short ones fill the cores that the long
+# tail of selbias leaves idle, and prints their reports in turn.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -137,9 +143,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 powerup: $(VENV_STAMP) cosim layout
 	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
 
-test: $(VENV_STAMP) cosim model layout
+test: $(VENV_STAMP) cosim model layout $(FLOW_GDS)
 	python3 -m pytest -q tests
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	mkdir -p build/logs
+	status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -21,6 +21,11 @@ VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5
 
 .include $ROOT/benches/selbias_tb.inc
 
+* Every node gets 1 Tohm to ground, 1 pA at 1.2 V and far below any device's
+* leakage. Without it, a floating node of the powered-down core stalled the
+* time step in sleep at the typical corner and the run took twice as long.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------

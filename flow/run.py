@@ -22,7 +22,7 @@ STAGE = Path("ihp-sg13g2", "sar", "base")
 DECK = Path("platforms", "ihp-sg13g2", "drc", "sg13g2_minimal.lydrc")
 CORNERS = ["slow", "fast"]
 
-# Four workers share the machine
+# The flow runs beside the analog benches
 THREADS = 2
 
 
