@@ -273,3 +273,34 @@ open with its best figure of 2.47 us, from the design as built, and the
 calibration is unaffected, because the synchroniser and the eight settling
 cycles add 10 us after RSTN and the reference settles within 9.2 us at every
 crossing.
+
+22. Half-LSB sign in the first model
+------------------------------------
+
+The first model/selbias.va added the half-LSB current to the pin, where the
+bank sinks it. The block run of the model bench then read the half-LSB
+current as -105 nA at the typical corner, and ngspice refused the model's
+parameter as out of range. With the sign taken as the bank has it, the model
+rounds to the nearest code, and its codes equal the transistors' at the
+typical and fast corners. The logic bench, whose loop model was written from
+the bank, found the same slip.
+
+23. Clock-gate latch through slang
+----------------------------------
+
+Synthesis through slang folded the reset of the clock-gate latch into a NAND
+on the clock. The flow then inferred a gating hold miss of -499.8 ns, and the
+clock tree stopped with RSZ-0060 after inserting 128 buffers. Yosys' own
+reader keeps the latch, which maps onto sg13g2_dllrq_1, and the flow ends with
+no violation and a worst slack of 0.104 ns (hold, fast corner).
+
+24. Wake run stalled in sleep
+-----------------------------
+
+The wake bench took 14 minutes at the typical corner against 5 to 8 at the
+others, and it was the last run of the sign-off to finish. Its time step fell
+to 3e-16 s at one clock edge 24.5 us into sleep, with the analog core powered
+down and every output steady. An option of 1 Tohm from every node to ground
+(rshunt) brought the run to 6 minutes with the same settling time (5.415 us)
+and the same held code. The sleep bench, which measures the current asleep,
+keeps no such shunt.
