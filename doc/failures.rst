@@ -304,3 +304,11 @@ down and every output steady. An option of 1 Tohm from every node to ground
 (rshunt) brought the run to 6 minutes with the same settling time (5.415 us)
 and the same held code. The sleep bench, which measures the current asleep,
 keeps no such shunt.
+
+25. Delay tables limited to two jobs
+------------------------------------
+
+CI builds the tables with one job a core, but sizing/delay.py refused more
+than two jobs, a limit left from a shared machine, so the build stopped
+before any bench ran. The limit is now eight, one ngspice thread a job, and
+the tables build with eight jobs.

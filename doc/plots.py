@@ -35,6 +35,7 @@ TARGET_UA = 1e6 * VREF / 60e3
 SIZE = (6.0, 4.0)
 DPI = 100
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+RUN_NAME = None
 
 
 # ==============================================================================
@@ -75,6 +76,11 @@ def post_figure(folder, name):
     if name not in values:
         raise MeasureError(f"{folder / 'post.log'} holds no {name}")
     return values[name]
+
+
+def source_name(run):
+    # Every curve is marked as made by this script, with the run it read
+    return f"doc/plots.py, {RUN_NAME or 'sign-off run ' + run.name}"
 
 
 def rbias_case(corner, rbias):
@@ -119,7 +125,7 @@ def plot_calibration(run, out):
     shown = time <= ready + 5
 
     figure, pin_axes = new_figure("Power-up calibration, tt, RBIAS 60 kOhm",
-                                  f"sign-off run {run.name}, powerup bench, {netlist_label(folder)}")
+                                  f"{source_name(run)}, powerup bench, {netlist_label(folder)}")
     pin_axes.plot(time[shown], plot.vector("v(rbias)")[shown], color="tab:blue", label="RBIAS pin")
     pin_axes.axhline(VREF, color="tab:blue", linestyle=":", linewidth=1, label="VREF")
     pin_axes.set_xlabel("time (us)")
@@ -162,7 +168,7 @@ def plot_trim_error(run, out):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     figure.suptitle("Output error before and after calibration", fontsize=11)
-    figure.text(0.99, 0.01, f"sign-off run {run.name}, untrimmed and powerup benches, {', '.join(sorted(labels))}",
+    figure.text(0.99, 0.01, f"{source_name(run)}, untrimmed and powerup benches, {', '.join(sorted(labels))}",
                 ha="right", va="bottom", fontsize=7, color="0.4")
     positions = np.arange(len(CORNERS))
     width = 0.25
@@ -191,7 +197,7 @@ def plot_wake(run, out):
     shown = time >= -2
 
     figure, axes = new_figure("Wake from sleep with the code held, tt, RBIAS 60 kOhm",
-                              f"sign-off run {run.name}, wake bench, {netlist_label(folder)}")
+                              f"{source_name(run)}, wake bench, {netlist_label(folder)}")
     groups = (("sinks ISNK0 to ISNK3", ("vsnk0", "vsnk1", "vsnk2", "vsnk3"), "tab:blue"),
               ("sources ISRC0, ISRC1", ("vsrc0", "vsrc1"), "tab:orange"))
     for label, names, colour in groups:
@@ -227,7 +233,7 @@ def plot_supply(run, out):
             curves.append((supply[order], current[order] * 1e6, style, corner, f"{label}, {corner}"))
 
     figure, axes = new_figure("Output current against supply after calibration, RBIAS 60 kOhm",
-                              f"sign-off run {run.name}, supply bench, {', '.join(sorted(labels))}")
+                              f"{source_name(run)}, supply bench, {', '.join(sorted(labels))}")
     for supply, current, style, corner, label in curves:
         axes.plot(supply, current, style, marker="o", markersize=4, color=COLOURS[corner], label=label)
     axes.axhline(TARGET_UA, color="0.5", linestyle=":", linewidth=1)
@@ -248,7 +254,11 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet PNG curves from a finished sign-off run")
     parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN, help="sign-off run folder")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="folder for the PNG files")
+    parser.add_argument("--name", help="name of the run on the curves, by default its folder")
     arguments = parser.parse_args()
+
+    global RUN_NAME
+    RUN_NAME = arguments.name
 
     run = arguments.run.resolve()
     if not run.is_dir():

@@ -16,7 +16,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "trim_array.gds"
 PNG = ROOT / "doc" / "trim_array.png"
-SIZE = (1200, 960)
+SIZE = (800, 640)
 
 
 def main():

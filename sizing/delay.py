@@ -71,7 +71,7 @@ LATCH_STEP   = 2e-12
 
 LATCH_FIELDS = ["w_um", "load_ff", "delay_1mv_ps", "delay_100uv_ps", "tau_ps"]
 
-JOBS_MAX = 2
+JOBS_MAX = 8     # one ngspice thread a job; the machine has 8 cores
 
 
 def corners():

@@ -1,0 +1,481 @@
+.. =============================================================================
+.. datasheet.rst : selbias trimmed master bias generator
+.. =============================================================================
+
+selbias datasheet
+=================
+
+1 Description
+-------------
+
+selbias is the trimmed master bias generator of an SG13G2 wearable sensing
+chip. A constant-gm beta multiplier with K = 4 and an rhigh source resistor
+makes the reference current. A 7-bit binary DAC of unit PMOS mirrors scales it
+into the master current, where code 64 gives unity and codes 32 to 127 span
+0.5 to 2 times. A wide-swing cascode mirror bank, whose cascodes are biased
+from its own diodes, copies the master into four NMOS sinks, two PMOS sources
+and one calibration copy. After every power-on a SAR search in SystemVerilog
+trims the DAC until the calibration copy develops VREF (0.6 V) across the
+external resistor RBIAS, so every output lands on 0.6 V/RBIAS (10 uA at
+60 kOhm). The code is held through sleep, and the analog core wakes in
+microseconds without a new calibration.
+
+Every device is sg13_lv of the IHP SG13G2 PDK. The supply range is 1.08 V to
+1.32 V and the temperature range -20 C to 85 C.
+
+Every figure in this datasheet names its source. Unless a section says
+otherwise, figures come from the sign-off run of ``signoff run
+signoff/selbias.toml`` in CI (section 7.1), with every analog block as its
+schematic except the trim array, which is the netlist extracted from its drawn
+layout ("schematic, extracted array"), and with the logic co-simulated.
+Figures marked "model" come from the Verilog-A model of the loop.
+
+2 Pins
+------
+
+The following table gives the pins of the analog top (analog/selbias.sp).
+
+============  =========  ===================================================
+Pin           Direction  Function
+============  =========  ===================================================
+VDDA, VSS     supply     analog supply 1.08 V to 1.32 V, one ground for both
+VDDD          supply     logic supply, equal to VDDA within 50 mV
+CLK           input      1 MHz calibration clock
+SLEEP         input      1 powers the analog core down, the code is held
+VREF          input      0.6 V calibration reference
+RBIAS         analog     external resistor to VSS, 48 kOhm to 72 kOhm, 2 pF
+ISNK0..ISNK3  analog     NMOS sinks of 0.6 V/RBIAS, down to 0.35 V
+ISRC0, ISRC1  analog     PMOS sources of 0.6 V/RBIAS, up to VDDA - 0.35 V
+READY         output     1 once calibrated, the code is valid
+============  =========  ===================================================
+
+The logic (logic/sar.sv) has the following ports. Its code output is also
+brought out for test and readback as CODE[6:0].
+
+=========  =========  ==================================================
+Port       Direction  Function
+=========  =========  ==================================================
+clk        input      CLK
+rst_n      input      RSTN of the POR, synchronised inside
+sleep      input      SLEEP
+cmp        input      comparator decision, 1 while the pin is below VREF
+code[6:0]  output     trim code, live trial bit during the search
+ready      output     1 once calibrated
+pd         output     sleep and ready, powers the analog core down
+cal_en     output     calibration copy and comparator on
+half_en    output     half-LSB sink on
+cmp_clk    output     gated clock of the comparator
+=========  =========  ==================================================
+
+3 Electrical characteristics
+----------------------------
+
+3.1 Outputs after trim
+~~~~~~~~~~~~~~~~~~~~~~
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and
+fast (ff, 1.32 V, 85 C, bcs passives). The following table gives the outputs
+after calibration on nominal devices (bench powerup, schematic, extracted
+array) beside the untrimmed outputs at the reset code 54 (bench untrimmed).
+
+======  =====  ====  =====  =====  ======  =====  =========
+Corner  RBIAS  Code  ISNK0  ISRC0  Error   Bound  Untrimmed
+======  =====  ====  =====  =====  ======  =====  =========
+tt      48 k   66    12.39  12.42  -0.84%  1.04%  -18.7%
+tt      60 k   53    9.972  9.996  -0.28%  1.26%  +1.6%
+tt      72 k   44    8.293  8.317  -0.48%  1.49%  +21.9%
+slow    48 k   116   12.47  12.47  -0.26%  0.48%  -52.9%
+slow    60 k   93    10.03  10.03  +0.32%  0.63%  -41.1%
+slow    72 k   77    8.330  8.336  -0.04%  0.77%  -29.3%
+fast    48 k   30    12.41  12.46  -0.71%  2.20%  +77.0%
+fast    60 k   24    9.962  10.00  -0.38%  2.58%  +121.3%
+fast    72 k   20    8.326  8.363  +0.35%  3.00%  +165.5%
+======  =====  ====  =====  =====  ======  =====  =========
+
+Currents are in uA, and ISNK1 to ISNK3 equal ISNK0 and ISRC1 equals ISRC0 on
+nominal devices. The error is that of the output furthest from 0.6 V/RBIAS,
+with its sign. The specification allows at most 7% for the trimmed error and
+for the bound, and the largest figures are 0.84% (tt, 48 kOhm) and 3.00%
+(fast, 72 kOhm). The untrimmed column is the output at code 54 against the
+same target, so the trim reduces a spread of -52.9% to +165.5% to within
+-0.84% to +0.35%. The search ends within 1 LSB of the pin's trip point at
+every corner and RBIAS (loop_error_lsb at most 0.37 LSB, at tt with 48 kOhm,
+and 0.018 LSB at tt with 60 kOhm).
+
+The trimmed error is the largest distance of the six outputs from
+0.6 V/RBIAS. The bound adds half a step at the final code to the largest
+distance of an output from the calibration copy, and so holds for any RBIAS
+between two codes.
+
+The following figure shows the untrimmed and the trimmed errors of the table.
+
+.. figure:: trim_error.png
+
+   Output error before and after calibration, sign-off run of commit e1dc5f8,
+   benches untrimmed and powerup, schematic, extracted array.
+
+3.2 Mismatch
+~~~~~~~~~~~~
+
+The following table gives the mismatch figures at each corner, each from 20
+fixed-seed samples (benches comp_trip and copy_ratio, schematic, extracted
+array for copy_ratio).
+
+===========================================  =================  =================  =================  ===============
+Figure                                       tt                 slow               fast               Limit
+===========================================  =================  =================  =================  ===============
+Comparator trip offset, mean -3 to +3 sigma  -3.47 to +3.69 mV  -3.17 to +3.61 mV  -3.55 to +3.59 mV  42 mV (stretch)
+Sink to copy ratio, mean -3 to +3 sigma      -3.13 to +2.14%    -3.28 to +2.93%    -2.83 to +1.36%    7% (stretch)
+Source to copy ratio, mean -3 to +3 sigma    -1.97 to +1.81%    -2.11 to +2.03%    -1.94 to +1.59%    7% (stretch)
+Comparator memory zone, worst sample         0.0098 mV          0.029 mV           0.020 mV           0.1 mV
+===========================================  =================  =================  =================  ===============
+
+At the slow corner, where the codes are highest, the code needed at 48 kOhm
+spreads over the same 20 samples to a mean plus three sigma of 120.0, below
+the limit of 125 (bench copy_ratio, row top_code). The half-LSB sink on nominal
+devices is 0.564, 0.564 and 0.543 steps at tt, slow and fast (row half_lsb,
+0.4 to 0.6).
+
+The accuracy goal adds the comparator offset (as a share of the pin voltage)
+and the larger of the two ratio errors to the trimmed error and to the bound,
+taking each term at its worst corner.
+
+The following table gives the two sums of the sign-off run, each against the
+7% accuracy goal.
+
+=============  =====  ===================  =====  =====
+Sum            Base   Comparator, 3.69 mV  Ratio  Total
+=============  =====  ===================  =====  =====
+Trimmed error  0.84%  0.62%                3.28%  4.74%
+Bound          3.00%  0.62%                3.28%  6.90%
+=============  =====  ===================  =====  =====
+
+3.3 Temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the outputs' dependence on temperature and supply
+at each corner (benches untrimmed, supply and knee of the sign-off run of
+commit e1dc5f8, schematic, extracted array). The drifts are those of ISNK0 from
+-20 C to 85 C at the corner's supply.
+
+=============================================  ========  ========  ========  ======
+Figure                                         tt        slow      fast      Limit
+=============================================  ========  ========  ========  ======
+Untrimmed drift at code 54, of the 27 C value  77.0%     71.6%     82.4%     none
+Trimmed drift after calibration                0.73 %/K  0.91 %/K  0.51 %/K  none
+Supply sensitivity, 1.08 V to 1.32 V           2.60 %/V  1.91 %/V  3.21 %/V  20 %/V
+Sink knee margin below 0.35 V, 48 kOhm         103 mV    138 mV    59 mV     0 V
+Source knee margin, 48 kOhm                    100 mV    121 mV    76 mV     0 V
+=============================================  ========  ========  ========  ======
+
+The trimmed drift is the change of ISNK0 from -20 C to 85 C with the code
+held, per kelvin and relative to 0.6 V/RBIAS. The calibration runs after every
+power-on, so the drift counts from the temperature at which the chip was last
+powered up, and 0.91 %/K is 9% over a 10 K change without a new calibration.
+The knee is the output voltage (for a source, the headroom from VDDA) at which
+the current first leaves a band of 1% around its value at 0.6 V. The margins
+at 72 kOhm are larger at every corner.
+
+The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
+1.08 V, the corner's supply and 1.32 V.
+
+.. figure:: supply.png
+
+   Output current against supply, sign-off run of commit e1dc5f8, bench supply,
+   schematic, extracted array.
+
+3.4 Supply current
+~~~~~~~~~~~~~~~~~~
+
+The following table gives the analog supply current, without the currents of
+the six outputs (bench powerup after calibration, bench sleep, sign-off run of
+commit e1dc5f8, schematic, extracted array).
+
+===============  =======  =======  =======  ============================
+Condition        tt       slow     fast     Limit
+===============  =======  =======  =======  ============================
+Active, 60 kOhm  50.0 uA  36.9 uA  86.0 uA  80 uA at tt and 1.2 V only
+Active, 48 kOhm  54.4 uA  41.2 uA  90.5 uA  none
+Asleep, 85 C     n/a      n/a      101 nA   200 nA at fast and 85 C only
+===============  =======  =======  =======  ============================
+
+The reference's branches carry the untrimmed reference current, which is 3.8
+times larger at fast than at slow, so the active current grows from slow to
+fast. The specification bounds it at tt and 1.2 V only.
+
+3.5 Output current noise
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the output current noise is an estimate from a .noise analysis
+of the calibrated, static circuit, in which no clocked circuit runs because
+the comparator's clock has stopped. The bench (noise, not a sign-off row) sets
+the code that the calibration would reach at 60 kOhm and holds ISNK0 at
+0.35 V. It was run once a corner with ``signoff sim signoff/selbias.toml noise
+--corner CORNER`` on commit e1dc5f8 (schematic, extracted array).
+
+===============================  =============  =============  =============
+Figure, ISNK0 at 60 kOhm         tt, code 53    slow, code 92  fast, code 24
+===============================  =============  =============  =============
+Noise density at 1 kHz           18.99 pA/rtHz  22.31 pA/rtHz  15.09 pA/rtHz
+Noise density at 100 kHz         7.32 pA/rtHz   8.95 pA/rtHz   5.28 pA/rtHz
+Integrated, 1 Hz to 100 kHz      3.11 nA rms    3.81 nA rms    2.29 nA rms
+Integrated, of the output        312 ppm        384 ppm        229 ppm
+Share of the reference resistor  16.1%          16.4%          14.4%
+===============================  =============  =============  =============
+
+The share of the reference resistor (rhigh) is that of its noise power in the
+total.
+
+4 Timing
+--------
+
+The calibration runs from the 1 MHz CLK. After RSTN rises and passes the
+two-flop synchroniser, the logic sets code 64 and waits eight cycles, decides
+seven bits, one a cycle, and spends one verify cycle before READY rises. The
+following table gives the timing figures of the sign-off run of commit e1dc5f8
+(schematic, with the extracted array where the bench includes the DAC).
+
+===================================================  ===============  ===============  ==========  =============
+Figure                                               tt               slow             fast        Limit
+===================================================  ===============  ===============  ==========  =============
+Calibration, from the ramp crossing 1.08 V to READY  19.5 us          19.5 us          20.3 us     60 us
+Reference start-up to 2% of its final current        7.03 us          8.15 us          7.83 us     20 us
+RSTN release after the reference starts              5.38 to 5.53 us  6.18 to 6.35 us  3.19 us     3 to 10 us
+Reset length after a supply drop of 1 us to 100 us   7.12 us          8.44 us          6.44 us     at least 3 us
+Wake settling to 2% of the outputs, code held        5.41 us          6.08 us          4.31 us     10 us
+DAC settling, code 64 to 32 and back                 238 ns           246 ns           211 ns      350 ns
+Pin residual 950 ns after a step                     0.126 step       0.119 step       0.040 step  0.2 step
+===================================================  ===============  ===============  ==========  =============
+
+The DAC figures come from the sign-off run of signoff/trim_array.toml with the
+extracted array and the other blocks as schematics. The supply ramp rises from
+0 V to the corner's supply in 10 us. The start-up injection, the change of
+the reference current caused by the start-up circuit once running, is 0.17%
+at worst (fast, limit 1%), and the largest open-loop gain of the reference's
+positive feedback loop is 0.48 (fast, limit 0.8).
+
+After wake the outputs overshoot before they settle, to a peak of 84.8 uA at
+tt, 93.8 uA at slow and 41.3 uA at fast in ISNK0, and stay above twice their
+final value for 0.85 us to 1.54 us. A load that cannot take this should
+wait 2 us after SLEEP falls (Design review, DR-23).
+
+At the crossed corner that is fast and hot at 1.08 V (Crossed corners,
+section 3) RSTN releases 2.47 us after the reference starts, below the 3 us
+limit (section 7.4).
+
+5 Operation
+-----------
+
+5.1 Power-on calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply ramp coupled onto the POR's timing capacitor holds RSTN low until
+the running reference has discharged it. The logic leaves reset through a
+two-flop synchroniser, sets code 64 with CALEN and HALFEN high and waits eight
+clock cycles for the pin to settle. It then decides one bit a clock, most
+significant first. During a decision the DAC sees the registered code with the
+bit under test replaced by the comparator's live output and the next bit set,
+so the pin has about 950 ns to settle before the next comparison. CMP is 1
+while the pin is below VREF, so a bit is kept while the calibration copy is
+too small.
+
+The calibration copy carries a half-LSB sink while HALFEN is high, so the
+search ends on the code nearest to the target rather than the one below it.
+After bit 0 one verify cycle follows at the final code with HALFEN low, and
+READY then rises, CALEN falls and the comparator clock stops. The sinks are
+off while CALEN is high and rejoin the master once READY rises.
+
+The following figure shows a calibration at the typical corner with 60 kOhm.
+The code is 54 during reset, 64 while the pin settles, and the search ends on
+code 53, after which READY rises and CALEN removes the calibration copy.
+
+.. figure:: calibration.png
+
+   Power-up calibration, sign-off run of commit e1dc5f8, bench powerup at tt and
+   60 kOhm, schematic, extracted array.
+
+5.2 Sleep and wake
+~~~~~~~~~~~~~~~~~~
+
+PD is SLEEP and READY, without a clock, so a sleep request during calibration
+waits for READY and wake needs no clock. PD pulls every mirror and cascode
+gate to its off rail, and every path from VDDA then has two off devices in
+series. The code register is written only during calibration, so the code is
+held through sleep, and the outputs return without a new calibration.
+
+The following figure shows the outputs as the core wakes at the typical
+corner with 60 kOhm, with the code held from the calibration before sleep.
+
+.. figure:: wake.png
+
+   Wake from sleep, sign-off run of commit e1dc5f8, bench wake at tt, schematic,
+   extracted array. The dotted lines lie 2% above and below 10 uA.
+
+5.3 Loop model
+~~~~~~~~~~~~~~
+
+model/selbias.va is a Verilog-A model of the loop for OpenVAF, built with
+``make model``. It has the following equations, with the code taken from the
+logic levels of CODE[6:0]:
+
+* calibration copy into the pin, (ratio x i0 x code / 64 - ihalf x HALFEN),
+  fading over the last 0.15 V below VDDA,
+* comparator output high while the pin lies below VREF + offset.
+
+The model is continuous in time. The comparator's SR latch is represented by
+an XSPICE d_dff clocked by CMPCLK between the model's output and the logic,
+because a continuous threshold would flip CMP within a clock period whenever
+the pin crosses it, and the search would oscillate.
+
+The bench model of the sign-off run of commit e1dc5f8 takes the model's
+parameters at each corner from simulations of the blocks (schematic, extracted
+array) in the same run. I0, the copy ratio and the half-LSB current come from
+the reference, DAC and bank at code 64, and the offset from a bisection of the
+comparator's trip point. It then runs the model with the logic at 48, 60 and
+72 kOhm and the whole transistor circuit at the same values.
+
+======  ========  =====  ========  =========  ===========  ================  ==========
+Corner  I0        Ratio  ihalf     Offset     Model codes  Transistor codes  Difference
+======  ========  =====  ========  =========  ===========  ================  ==========
+tt      11.84 uA  1.018  105.3 nA  -0.034 mV  66, 53, 44   66, 53, 44        0
+slow    6.737 uA  1.033  59.9 nA   +0.039 mV  115, 92, 77  116, 93, 77       1
+fast    25.91 uA  1.021  222.3 nA  -0.034 mV  30, 24, 20   30, 24, 20        0
+======  ========  =====  ========  =========  ===========  ================  ==========
+
+The codes are given for 48, 60 and 72 kOhm in turn. The model agrees with the
+transistors to within 1 LSB (row model_code, at most 1 LSB). At slow with
+48 kOhm and 60 kOhm it ends one code low, because the needed codes 115.11 and
+92.09 lie only 0.11 and 0.09 step above a code, and the DAC and the copy
+carry about 0.5% less at code 116 than the model's linear I0 x code / 64
+(Design review, DR-24).
+
+6 Layout
+--------
+
+The trim array is the one drawn analog block. layout/trim_array.py draws it
+with gdstk as a grid of 45 by 5 unit PMOS (1.26 um by 10 um), 113.3 um by
+82.0 um, in one N-well with an ntap ring and a ptap ring. It holds the 127
+units of the seven bits and the two units of the half-LSB unit, and 96
+dummies close every edge. Each group lies symmetric about the array's centre
+in both axes, so a linear gradient cancels in every bit, and bit 0 and the
+half-LSB unit sit at the centre. The following figure shows the drawn array.
+
+.. figure:: trim_array.png
+
+   Trim array, drawn layout, made by layout/plot_array.py from the GDS that
+   ``make layout`` writes.
+
+The following table gives the drawn array's sign-off (``signoff run
+signoff/trim_array.toml``, section 7.1).
+
+===========================  ========================================
+Check                        Result
+===========================  ========================================
+DRC, the kit's KLayout       0 errors
+LVS against the schematic    match, 225 devices, 11 ports
+Extracted wiring             566 fF, capacitance only
+DAC settling (array_settle)  238, 246 and 211 ns at tt, slow and fast
+===========================  ========================================
+
+The extracted array moves the figures very little, because its drains feed
+the low-impedance cascode sources of the switches.
+
+The logic goes through the kit's stock OpenROAD flow (``make flow``, section
+7.2) into a block of 115.3 um by 115.3 um with 146 cells, 18 of them
+sequential, and 2052 um2 of cell area. The rest of the analog top is not drawn
+yet, and its wire loads are estimates in the schematics.
+
+7 Verification
+--------------
+
+7.1 Sign-off
+~~~~~~~~~~~~
+
+The figures of this datasheet come from one run of ``make test`` on commit
+e1dc5f8, which runs pytest (230 tests) and then ``signoff run`` on every
+configuration in signoff/. The following table gives the verdicts of that run.
+
+==========  ============  =======================================================
+Run         Verdict       Items
+==========  ============  =======================================================
+selbias     SIGNOFF OPEN  lock 2 of 2, spec 28 of 28, goals 2 of 2, faults 3 of 4
+trim_array  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1
+crossings   SIGNOFF OPEN  spec 4 of 5, por_delay open
+==========  ============  =======================================================
+
+selbias runs every bench at tt, slow and fast, the mismatch benches with 20
+fixed-seed samples a corner, and the logic, flow and rule commands once.
+Every row of the selbias run is met, and its one open item is the missed
+fault of section 7.3. The crossings run repeats the block benches at the
+crossed corners. Every analog block is its
+schematic, with junction areas and estimated wire loads, except the trim
+array, which is the netlist extracted from its drawn layout.
+
+7.2 Logic
+~~~~~~~~~
+
+The following table gives the logic's figures (sign-off run of commit e1dc5f8).
+The testbenches simulate logic/sar.sv in Icarus Verilog around a behavioural
+model of the loop with the equations of section 5.3.
+
+=====================================================  ===============  =====
+Figure                                                 Result           Limit
+=====================================================  ===============  =====
+sar_bench, failures (row logic_failures)               0                0
+sar_bench, checks (row logic_checks)                   42851            none
+sar_reset, unknown or floating output bits, 352 cases  0                0
+Routed SAR, routing, DRC and antenna violations        0                0
+Routed SAR, setup slack at slow and fast               8.99, 9.60 ns    0
+Routed SAR, hold slack at slow and fast                0.321, 0.104 ns  0
+Routed SAR, LU.b violations of the rule script         0                0
+Routed SAR, wide-metal spacing violations              0                0
+=====================================================  ===============  =====
+
+sar_bench runs 256 searches with targets over the whole code range, both
+decisions of every bit, searches beyond both ends of the range, 43 searches
+with the pin on the trip point, 48 with the half step, copy ratio and offset
+spread, sleep requested at every clock edge and wake with the code held, and
+reset asserted at every edge with the clock high and low and asleep and awake.
+Its loop model decides on the rising edge of CMPCLK and holds its output, and
+the bench checks that CMP changes only then. The flow runs the kit's
+OpenROAD flow at the slow and fast corners with a 5% derate on both and the
+1 MHz CLK. The rule script found 1371 N+ diffusion shapes and 11 substrate
+ties in the routed SAR.
+
+7.3 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Each planted fault is a patch that signoff applies to a copy of the project,
+after which the named row must fail. The following table gives the results of
+the sign-off run of commit e1dc5f8.
+
+==================  ============================================  ==============  ==========================
+Fault               Change                                        Row             Result
+==================  ============================================  ==============  ==========================
+startup_release     start-up pull-down XMS2 1 um wide, not 10 um  startup_off     caught, 246% at slow
+startup_enable      second start-up switch XMS3E gated by PD      ref_startup     missed (section 7.4)
+half_lsb_width      half-LSB mirror drawn at twice its width      half_lsb        caught, 1.09 to 1.35 steps
+sleep_before_ready  sleep honoured before READY                   logic_failures  caught, 2106 failures
+==================  ============================================  ==============  ==========================
+
+The trim array's own run has one planted fault, which its run catches.
+
+7.4 Open items
+~~~~~~~~~~~~~~
+
+The following items are open.
+
+* RSTN releases 2.47 us after the reference starts at the crossed corner that
+  is fast and hot at 1.08 V, below the limit of 3 us, and 8.55 us at the
+  slowest crossed corner. Three designs were tried, and the design failure
+  notes record them (1.88 us to 7.00 us, 2.55 us to 8.98 us, and no reset at
+  one corner). The reference current spreads 3.9 times over the crossed
+  corners, and a POR that needs no clock needs its timing capacitor to VSS.
+  The calibration is not affected.
+* The planted fault startup_enable keeps the reference from starting, but the
+  startup bench then stops with an error at two corners instead of reporting
+  a failing figure, so signoff counts the fault as not caught.
+* The outputs overshoot for about 1 us after wake (section 4).
+* The rest of the analog top is not drawn, so only the trim array has
+  extracted figures.

@@ -17,7 +17,7 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the sign-off run in CI (`.ci/run` on a fresh clone of commit a9517c3, which runs `signoff run` on signoff/selbias.toml, signoff/trim_array.toml and signoff/crossings.toml). Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout ("schematic, extracted array" in the last column), and the logic is co-simulated. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of the sign-off run of commit e1dc5f8 (`make test`, which runs pytest and then `signoff run` on signoff/selbias.toml, signoff/trim_array.toml and signoff/crossings.toml). Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout ("schematic, extracted array" in the last column), and the logic is co-simulated. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -46,10 +46,17 @@ The following table gives the figures of the sign-off run in CI (`.ci/run` on a 
 | Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm | schematic, extracted array |
 | DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 238, 246 and 211 ns | tt, slow, fast | extracted array, other blocks schematic |
 | Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.126 step | tt | extracted array, other blocks schematic |
-| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array | drawn layout |
+| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array and routed SAR | drawn and routed layout |
+| LU.b violations, own script (own row) | 0 | 0 | trim array and routed SAR | drawn and routed layout |
+| Model against transistors, final codes (model_code) | at most 1 LSB | 1 LSB | slow, 48 and 60 kOhm | model, schematic, extracted array |
+| Logic bench failures (logic_failures) | 0 | 0 | 42851 checks (logic_checks) | RTL |
+| Unknown output bits after reset (reset_unknowns) | 0 | 0 | 352 cases | RTL |
+| Routing, DRC and antenna violations (flow_violations) | 0 | 0 | slow and fast | routed layout |
+| Worst slack (flow_slack) | at least 0 | 0.104 ns | hold, fast | routed layout |
 | Untrimmed error at code 54 | none | -41% to +121% | slow to fast | schematic, extracted array |
 | Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners | schematic, extracted array |
 | Trimmed output drift after calibration | none | 0.51 to 0.91 %/K | fast to slow | schematic, extracted array |
+| ISNK0 noise, 1 Hz to 100 kHz, .noise estimate | none | 3.81 nA rms (384 ppm) | slow, 60 kOhm | schematic, extracted array |
 
 The trim array has zero DRC errors in the kit's KLayout decks and matches its schematic in LVS (225 devices, 11 ports), with 566 fF of extracted wiring. The extracted array moves the figures very little, because its drains feed the low-impedance cascode sources of the switches: with the schematic array the DAC settles in 237.7, 246.2 and 210.9 ns (against 237.6, 246.1 and 210.9 ns extracted), and the typical calibration at 60 kOhm reads loop_error_lsb 0.0176 against 0.0184.
 
@@ -61,7 +68,9 @@ The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pc
 | slow, -20 C, 1.08 V | 6.95 uA | 115.11 | 92.09 | 76.74 |
 | fast, 85 C, 1.32 V | 26.14 uA | 30.61 | 24.48 | 20.40 |
 
-The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model, the logic benches and flow, the last two planted faults and the datasheet are not built yet.
+The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on the same commit, outside the sign-off run, because no row uses it.
+
+The datasheet is doc/datasheet.rst. `make plots` makes its curves (doc/calibration.png, trim_error.png, wake.png, supply.png and trim_array.png) from a finished sign-off run.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -81,6 +90,9 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | iface_inv | analog/iface_inv.sp | inverter at every crossing between the logic and the analog |
 | selbias | analog/selbias.sp | analog top, parent |
 | sar | logic/sar.sv, logic/sar_cosim.sv | SAR search, sleep control, reset synchroniser, packed wrapper for d_cosim |
+| logic testbenches | logic/tb/sar_bench.sv, logic/tb/sar_reset.sv | self-checking search, sleep and reset benches around a behavioural loop, in Icarus |
+| routed SAR | flow/ | ORFS design configuration, SDC and the script that runs the kit's flow at the slow and fast corners |
+| loop model | model/selbias.va | Verilog-A model of the reference, the DAC, the calibration copy and the comparator threshold |
 | trim array layout | layout/trim_array.py | gdstk script of the common-centroid array, `make layout` writes build/gds/trim_array.gds |
 | rule script | layout/rules.py | the project's own LU.b and wide-metal spacing measurement, with the klayout module |
 
@@ -88,20 +100,30 @@ Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the P
 
 ## 3 Commands
 
+Both main commands set up what they need on a fresh machine. The first target that needs Python makes build/venv from requirements.txt (numpy, scipy, pytest, gdstk and matplotlib from PyPI) and puts it first on the PATH of every recipe.
+
 A power-up calibration at the typical corner with 60 kOhm, which prints the final code (`code`), the ready time (`ready_us`, `cal_time_us`) and the six output currents (`snk0_ua` to `src1_ua`):
 
     make powerup
 
-The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/: selbias, trim_array and crossings):
+The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/ at once: selbias, trim_array and crossings):
 
     make test
 
-The block benches at the crossed corners, outside CI:
+The following table gives the other targets.
 
-    make crossings
+| Target | Result |
+|---|---|
+| `make model` | build/model/selbias.osdi, the Verilog-A model of the loop compiled with OpenVAF |
+| `make sar_bench`, `make sar_reset` | the logic testbenches in Icarus, which print their figures |
+| `make flow` | the SAR through the kit's OpenROAD flow into build/flow, with its violations and slack |
+| `make tables` | the gm/ID and delay tables under build/gmid and build/delay |
+| `make layout` | build/gds/trim_array.gds |
+| `make crossings` | the block benches at the crossed corners, outside CI |
+| `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and numpy, scipy, pytest and gdstk from PyPI into build/venv), builds the co-simulation library, the tables and the layout, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 38 minutes 1 second (2281 s from its own clock), in a fresh clone with an empty HOME, of which the sign-off of selbias took 27 minutes. That is over the 30 minutes that CI aims at.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. On commit e1dc5f8, with the builds done, `make test` took 17 minutes 11 seconds on 8 cores.
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim), Verilator and the IHP SG13G2 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim), Verilator, OpenVAF, Icarus Verilog, the OpenROAD flow under FLOW_HOME with OpenROAD, Yosys and KLayout, and the IHP SG13G2 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
