@@ -440,7 +440,15 @@ reset asserted at every edge with the clock high and low and asleep and awake.
 Its loop model decides on the rising edge of CMPCLK and holds its output, and
 the bench checks that CMP changes only then. The flow runs the kit's
 OpenROAD flow at the slow and fast corners with a 5% derate on both and the
-1 MHz CLK. The rule script found 1371 N+ diffusion shapes and 11 substrate
+1 MHz CLK.
+
+The DRC count of the routed SAR is taken from the kit's KLayout deck without
+its density rules, because metal and active density is met by the fill of the
+whole chip and not by a 115 um block. With the density rules on, the deck
+reports 15 errors on the routed SAR, one for each density and fill rule of
+Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and no other (one
+run of the deck on the GDS of commit e1dc5f8, outside the sign-off run). The
+chip's fill must meet them. The rule script found 1371 N+ diffusion shapes and 11 substrate
 ties in the routed SAR.
 
 7.3 Planted faults
@@ -479,3 +487,5 @@ The following items are open.
 * The outputs overshoot for about 1 us after wake (section 4).
 * The rest of the analog top is not drawn, so only the trim array has
   extracted figures.
+* The density rules are not checked on the routed SAR, which fails them
+  without the chip's fill (section 7.2).

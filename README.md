@@ -68,7 +68,7 @@ The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pc
 | slow, -20 C, 1.08 V | 6.95 uA | 115.11 | 92.09 | 76.74 |
 | fast, 85 C, 1.32 V | 26.14 uA | 30.61 | 24.48 | 20.40 |
 
-The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on the same commit, outside the sign-off run, because no row uses it.
+The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The flow's DRC count runs the kit's KLayout deck without its density rules, which the chip's fill must meet. With them on, the routed SAR alone has 15 errors, one for each density and fill rule and no other. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on the same commit, outside the sign-off run, because no row uses it.
 
 The datasheet is doc/datasheet.rst. `make plots` makes its curves (doc/calibration.png, trim_error.png, wake.png, supply.png and trim_array.png) from a finished sign-off run.
 
