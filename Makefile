@@ -134,8 +134,8 @@ $(FLOW_GDS): logic/sar.sv $(wildcard flow/*) $(VENV_STAMP)
 # ------------------------------------------------------------------------------
 # powerup runs one calibration at the typical corner with 60 kOhm and prints
 # the final code, the calibration time and the six output currents. test runs
-# every configuration at once, so the short ones fill the cores that the long
-# tail of selbias leaves idle, and prints their reports in turn.
+# pytest and every configuration at once, so the short ones fill the cores that
+# the long tail of selbias leaves idle, and prints their reports in turn.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -144,13 +144,14 @@ powerup: $(VENV_STAMP) cosim layout
 	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
 
 test: $(VENV_STAMP) cosim model layout $(FLOW_GDS)
-	python3 -m pytest -q tests
 	mkdir -p build/logs
 	status=0; jobs=""; \
+	python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & jobs="$$!"; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
 	done; \
 	for job in $$jobs; do wait $$job || status=1; done; \
+	echo "== pytest"; cat build/logs/pytest.log; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 

@@ -312,3 +312,18 @@ CI builds the tables with one job a core, but sizing/delay.py refused more
 than two jobs, a limit left from a shared machine, so the build stopped
 before any bench ran. The limit is now eight, one ngspice thread a job, and
 the tables build with eight jobs.
+
+26. CI over its time budget
+---------------------------
+
+The second CI run on a fresh clone took 30 min 11 s (1811 s), over the
+30-minute budget, against 26 min 18 s for the first. The wake benches at tt
+and slow, each about 10 minutes on a loaded machine, began some 860 s into
+the sign-off and were its tail, and the delay tables and pytest ran alone
+with cores idle. Sleep is now requested at 36 us, 6.5 us after calibration
+ends at the slowest corner, instead of at 55 us, so the wake run is 19 us
+shorter; the tables are built beside the flow and pytest runs beside the
+sign-off runs. The wake figures did not move: settling 5.41492, 6.07671 and
+4.31078 us at tt, slow and fast (schematic runs of the wake bench alone, with
+the held codes 53, 93 and 24), and each run took 3 to 6 minutes with five
+other jobs on the machine.
