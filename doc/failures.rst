@@ -323,7 +323,8 @@ the sign-off and were its tail, and the delay tables and pytest ran alone
 with cores idle. Sleep is now requested at 36 us, 6.5 us after calibration
 ends at the slowest corner, instead of at 55 us, so the wake run is 19 us
 shorter; the tables are built beside the flow and pytest runs beside the
-sign-off runs. The wake figures did not move: settling 5.41492, 6.07671 and
-4.31078 us at tt, slow and fast (schematic runs of the wake bench alone, with
-the held codes 53, 93 and 24), and each run took 3 to 6 minutes with five
-other jobs on the machine.
+sign-off runs. The wake figures moved by at most 0.06 ns: settling 5.41492,
+6.07671 and 4.31078 us at tt, slow and fast (schematic runs of the wake bench
+alone, with the held codes 53, 93 and 24), and each run took 3 to 6 minutes
+with five other jobs on the machine. CI on a fresh clone of commit 1322bf9
+then took 19 min 5 s (1144 s).

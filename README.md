@@ -122,7 +122,7 @@ The following table gives the other targets.
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 26 minutes 18 seconds (1578 s from its own clock), in a fresh clone of commit 95ccf0b with an empty HOME, and the values of its sign-off runs of selbias and trim_array equal those of the run of commit e1dc5f8 in every row.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 19 minutes 5 seconds (1144 s from its own clock), in a fresh clone of commit 1322bf9 with an empty HOME. The worst value of every row in that run equals the figure in the table above at the table's precision; the noise row is not part of CI, and the wake settling times differ from those of the run of commit e1dc5f8 by at most 0.06 ns. An earlier run of commit 9f2b783 took 30 minutes 11 seconds, which led to the shorter wake run (Design failures, note 26).
 
 ## 4 Sign-off
 
