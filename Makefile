@@ -105,13 +105,16 @@ delays: $(VENV_STAMP)
 	python3 sizing/delay.py --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
-# Drawn trim array
+# Drawn leaves
 # ------------------------------------------------------------------------------
-# The script needs gdstk, which CI installs into build/venv.
+# One gdstk script a leaf, each writing build/gds/LEAF.gds. gdstk comes from
+# build/venv.
+
+LAYOUTS := trim_array ref_legs bank_mirror comparator_core
 
 .PHONY: layout
 layout: $(VENV_STAMP)
-	python3 layout/trim_array.py
+	for leaf in $(LAYOUTS); do python3 layout/$$leaf.py || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Routed SAR logic

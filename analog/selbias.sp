@@ -4,7 +4,8 @@
 
 * Pins named L_* face the co-simulated logic. Signals from the logic arrive at
 * the corner's logic levels and meet an inverter on VDDA at once. Signals to
-* the logic leave through inverters on VDDD.
+* the logic leave through inverters on VDDD. The bank holds every output off
+* while READY is low.
 
 .subckt selbias VDDA VSS VDDD VREF RBIAS ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 CLK SLEEP READY
 + L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_CODE4 L_CODE5 L_CODE6 L_PD L_CALEN L_HALFEN L_CMPCLK L_READY
@@ -18,7 +19,7 @@ XPOR     VDDA VSS ipor rstn por
 XDAC     VDDA VSS vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
 
 * Mirror bank
-XBANK    VDDA VSS pd pd_n calen halfen calen imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS bank
+XBANK    VDDA VSS pd pd_n calen halfen ready_n imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS bank
 
 * Comparator
 XCMP     VDDA VSS RBIAS VREF cmpclk cmp comparator

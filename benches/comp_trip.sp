@@ -4,6 +4,8 @@ selbias comp_trip: comparator trip point against VREF, found by bisection
 * comp_trip.sp : comparator trip point against VREF by bisection
 * ==============================================================================
 
+.include $ROOT/benches/blocks.inc
+
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------

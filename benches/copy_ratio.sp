@@ -4,7 +4,7 @@ selbias copy_ratio: outputs against the calibration copy at the trimmed codes
 * copy_ratio.sp : output to calibration copy ratio, DC
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
+.include $ROOT/benches/blocks.inc
 
 * ------------------------------------------------------------------------------
 * Code

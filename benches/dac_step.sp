@@ -4,12 +4,7 @@ selbias dac_step: calibration copy after code steps of 32
 * dac_step.sp : DAC and bank settling after 64 to 32 and back
 * ==============================================================================
 
-.include $ROOT/analog/ref_core.sp
-.include $ROOT/analog/trim_switch.sp
-.include $ROOT/analog/trim_dac.sp
-.include $ROOT/analog/bank.sp
-.include $ROOT/analog/comparator.sp
-.include $ROOT/analog/iface_inv.sp
+.include $ROOT/benches/blocks.inc
 
 * ------------------------------------------------------------------------------
 * Code steps

@@ -86,3 +86,12 @@ def output_currents(plot, t0, t1, names=OUTPUTS):
 
 def output_traces(plot, names=OUTPUTS):
     return {name: -plot.vector(f"i({name})") for name in names}
+
+
+def peak_ratio(t, traces, finals, start, end):
+    # The largest ratio of any output's peak between start and end to its own
+    # final value.
+    window = (t >= start) & (t <= end)
+    if not window.any():
+        raise MeasureError(f"no samples between {start * 1e6:.2f} us and {end * 1e6:.2f} us")
+    return max(traces[name][window].max() / finals[name] for name in traces)

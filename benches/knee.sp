@@ -4,7 +4,7 @@ selbias knee: output compliance of one sink and one source at the trimmed code
 * knee.sp : sink and source compliance at the trimmed code
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
+.include $ROOT/benches/blocks.inc
 
 * ------------------------------------------------------------------------------
 * Code

@@ -4,7 +4,7 @@ selbias model blocks: master current, calibration copy and half-LSB current at c
 * model_blocks.sp : block runs for the loop model's parameters
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
+.include $ROOT/benches/blocks.inc
 
 .param halfen = 0
 

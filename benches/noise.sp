@@ -4,7 +4,7 @@ selbias noise: output current noise of one sink after calibration
 * noise.sp : output current noise of ISNK0, calibrated and static
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
+.include $ROOT/benches/blocks.inc
 
 * ngspice's devices are silent in a transient, so the output noise is an
 * estimate from a .noise analysis of the calibrated, static circuit. No clocked
@@ -109,7 +109,8 @@ HSENSE sense    0        VSNK0    1
 * The sparse solver is set explicitly because KLU gives wrong .noise results.
 * One point per summary makes ngspice keep each device's contribution, from
 * which the share of RS (rhigh) is written, so a resistor model without noise
-* is caught.
+* is caught. The extracted legs renumber their devices, so the deck runs on
+* the schematic (signoff sim with --schematic), where RS keeps its name.
 
 .control
 set num_threads=1
@@ -132,7 +133,7 @@ write noise.raw $probes
 * Noise of ISNK0
 noise v(sense) vdda dec 20 1 100k 1
 setplot previous
-let rs_noise = onoise_n.xref.xrs.nr1
+let rs_noise = onoise_n.xref.xlegs.xrs.nr1
 write noise.raw onoise_spectrum rs_noise
 .endc
 

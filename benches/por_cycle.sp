@@ -4,6 +4,8 @@ selbias por_cycle: power-on reset over a supply drop and a second ramp
 * por_cycle.sp : reset after a ramp, a supply drop and a second ramp
 * ==============================================================================
 
+.include $ROOT/benches/blocks.inc
+
 .param tdrop  = 100u
 .param asleep = 0
 

@@ -5,7 +5,8 @@
 from measure import raw, report, signals
 from measure.signals import MeasureError
 
-from .fullchip import OUTPUTS, code_at, deck_parameter, environment_number, logic_level, output_currents, ready_time
+from .fullchip import (OUTPUTS, code_at, deck_parameter, environment_number, logic_level, output_currents,
+                       output_traces, peak_ratio, ready_time)
 
 RAW_NAME = "powerup.raw"
 
@@ -78,6 +79,9 @@ def main():
 
     supply = -signals.mean_between(plot.time, plot.vector("i(vdda)"), t0, t1)
 
+    # Outputs before READY, held off through reset and the search
+    early_peak = peak_ratio(plot.time, output_traces(plot), currents, plot.time[0], result["ready"])
+
     report.figure("code", result["code"])
     report.figure("loop_error_lsb", abs(result["pin"] - result["vref"]) / result["step"])
     report.figure("error_pct", abs(worst_error))
@@ -86,6 +90,7 @@ def main():
     report.figure("cal_time_us", (result["ready"] - RAMP * VDD_MIN / vdd) * 1e6)
     report.figure("ready_us", result["ready"] * 1e6)
     report.figure("idd_ua", supply * 1e6)
+    report.figure("early_peak_pct", 100.0 * early_peak)
     for name in OUTPUTS:
         report.figure(f"{name[1:]}_ua", currents[name] * 1e6)
 

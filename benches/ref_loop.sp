@@ -4,6 +4,8 @@ selbias ref_loop: reference feedback loop gain, broken at the gate of M2
 * ref_loop.sp : loop gain of the reference, double injection at VBN
 * ==============================================================================
 
+.include $ROOT/benches/blocks.inc
+
 * ------------------------------------------------------------------------------
 * Supply and power-down
 * ------------------------------------------------------------------------------

@@ -4,8 +4,7 @@
 
 * The including deck sets the supplies vdda and vddd and the sleep_src source.
 
-.include $ROOT/analog/trim_dac.sp
-.include $ROOT/analog/selbias.sp
+.include $ROOT/benches/blocks.inc
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -41,6 +40,10 @@ VSRC0  vdda src0 0.35
 VSRC1  vdda src1 0.35
 CSRC0  src0 0 1p
 CSRC1  src1 0 1p
+
+* The load nodes start where their sources hold them, so the run begins with
+* no charging spike through the load sources.
+.ic v(snk0)=0.35 v(snk1)=0.35 v(snk2)=0.35 v(snk3)=0.35 v(src0)=-0.35 v(src1)=-0.35
 
 * ------------------------------------------------------------------------------
 * Circuit

@@ -4,7 +4,7 @@ selbias untrimmed: outputs at the reset code, corner and temperature sweep
 * untrimmed.sp : outputs at the reset code D0, DC and over temperature
 * ==============================================================================
 
-.include $ROOT/analog/trim_dac.sp
+.include $ROOT/benches/blocks.inc
 
 * ------------------------------------------------------------------------------
 * Code

@@ -7,7 +7,7 @@ import numpy as np
 from measure import raw, report, signals
 from measure.signals import MeasureError
 
-from .fullchip import OUTPUTS, code_at, deck_parameter, logic_level, output_currents, output_traces, ready_time
+from .fullchip import OUTPUTS, code_at, deck_parameter, logic_level, output_currents, output_traces, peak_ratio, ready_time
 
 RAW_NAME = "wake.raw"
 TOLERANCE = 0.02
@@ -44,10 +44,13 @@ def main():
               for name in OUTPUTS}
     held = {name: 100.0 * (final[name] / before[name] - 1.0) for name in OUTPUTS}
 
+    overshoot = peak_ratio(t, traces, final, wake, t[-1])
+
     _, worst_settle = signals.worst(settle)
     _, worst_held = signals.worst(held)
     report.figure("settle_us", worst_settle * 1e6)
     report.figure("held_pct", worst_held)
+    report.figure("overshoot_pct", 100.0 * (overshoot - 1.0))
     report.figure("code", code_after)
 
 

@@ -328,3 +328,73 @@ sign-off runs. The wake figures moved by at most 0.06 ns: settling 5.41492,
 alone, with the held codes 53, 93 and 24), and each run took 3 to 6 minutes
 with five other jobs on the machine. CI on a fresh clone of commit 1322bf9
 then took 19 min 5 s (1144 s).
+
+27. Overshoot on wake
+---------------------
+
+A deck of the reference, the DAC at code 53 and the bank, with 60 kOhm on
+ICAL and PD high from 20 us to 30 us, was run with the bias nodes saved
+(schematic, tt). On wake the start-up pulled VBP from VDDA to 0.08 V within
+0.3 us, while VBPC stayed at VDDA for another 1.5 us, because its feed is a
+0.36 uA mirror of the NMOS cascode diode, which itself waits for current
+from VBP. The PMOS cascodes were off, so neither leg could answer, VBN rose
+only at 31.5 us and the start-up let go late. IMASTER then reached 0.52 V
+against 0.28 V, the bank's cascode bias 0.88 V against 0.48 V, and ISNK0
+85 uA against 10 uA. The following changes were run in turn in that deck,
+with the overshoot of ISNK0 at tt, slow and fast:
+
+1. The start-up pull-down XMS3 0.5 um by 16 um instead of 1 um by 1 um,
+   about 2 uA: 158% at tt, 418% at slow.
+2. The VBPC feed four times wider, and XMS2 driven by the reference's
+   cascode bias instead of VBN, so the start-up lets go once the PMOS
+   mirror conducts: 78%, 197% and 1%.
+3. A second start-up device XMS4 that pulls VBPC low with VBP: 22%, 87%
+   and 0%.
+4. XMS2 4 um wide, so it outruns the always-on pull-up at a few percent of
+   the bias current: 1.9%, 73% and 0%. At slow the bank was left, because its
+   cascode bias is fed from IMASTER and arrives only after IMASTER has risen
+   past its operating point, and the sinks followed it for 0.1 us.
+5. A wake timer in bank_control holds every output from PD until a 1.5 pF
+   capacitor, precharged in sleep, has been discharged by a sixteenth of
+   the master current, which flows only once the reference and the DAC run:
+   0.5%, 1.2% and 0.0%, with the outputs within 2% after 3.9 us, 5.3 us and
+   4.5 us at the deck's fixed code.
+
+The design keeps changes 2 to 5. Held lines join their mirrors from their
+off rails, so they rise from below.
+
+28. Hold net shorted to its port
+--------------------------------
+
+The first bank_control named its internal hold net hold, beside the port
+HOLD. SPICE names are not case-sensitive, so the inverter that drives the
+internal net drove the port, against the interface inverter of READY, and
+the sleep bench read 257 uA at fast. The internal nets are now held and
+held_n, and the sleep current is back to 110.7 nA at fast.
+
+29. Start-up load far below the DAC's gates
+-------------------------------------------
+
+The startup bench loaded VBP and VBPC with 1.5 pF and 0.5 pF for the DAC,
+while the 127 unit gates alone are about 1600 um2, near 10 pF to 15 pF. The
+bench now loads the reference with the DAC at code 64 and the bank, through
+the interface inverters, and the reference settles in 11.5 us to 11.7 us
+(schematic legs, tt and slow) against 20 us.
+
+30. Charging spike of the load sources
+--------------------------------------
+
+The first power-up peak read 42777% of the final current at fast with
+72 kOhm, from 3.55 mA at the first time point. The run starts from all nodes
+at zero, so each 0.35 V load source charged its 1 pF at once. The bench now
+starts the load nodes at their source voltages, and the largest output
+before READY is a glitch of 34.7% of the final current at a clock edge of
+the search, 2.8 uA for a few nanoseconds.
+
+31. POR delay after a 1 us drop at fast
+---------------------------------------
+
+With the new start-up, the reference restarts sooner after a 1 us supply
+drop, and RSTN rose 2.78 us after it at fast, against the project's 3 us
+(por_cycle, asleep 0). The timing capacitor is now 48 um square instead of
+45 um.

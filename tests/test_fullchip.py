@@ -89,6 +89,34 @@ def test_powerup_known_answer(tmp_path, errors, worst):
     assert values["idd_ua"] == pytest.approx(47.0, rel=1e-6)
 
 
+# Before READY the outputs carry a pulse of a given height over their final
+# value; the figure is the largest of them, in percent of the final value.
+
+@pytest.mark.parametrize("peaks, worst", [
+    ([0.0, 0.5, 2.0, 0.1, 1.2, 0.0], 2.0),
+    ([0.0, 1.2, 0.1, 2.0, 0.5, 0.0], 2.0),
+])
+def test_powerup_early_peak_known_answer(tmp_path, peaks, worst):
+    columns = powerup_columns([0.0] * 6)
+    time = columns["time"]
+    for name, peak in zip(OUTPUTS, peaks):
+        early = np.where(time < READY, 0.0, 1.0) + pulse(time, 25e-6, 26e-6, peak)
+        columns[f"i({name})"] = -TARGET * early
+    values = figures(post("powerup", write_run(tmp_path / "run", "powerup.raw", columns)))
+    assert values["early_peak_pct"] == pytest.approx(100 * worst, rel=1e-4)
+
+
+def test_powerup_peak_after_ready_is_not_early(tmp_path):
+    columns = powerup_columns([0.0] * 6)
+    time = columns["time"]
+    held = np.where(time < READY + 0.1e-6, 0.0, 1.0)
+    for name in OUTPUTS:
+        columns[f"i({name})"] = -TARGET * held
+    columns["i(vsnk0)"] = -TARGET * (held + pulse(time, READY + 1e-6, READY + 2e-6, 3.0))
+    values = figures(post("powerup", write_run(tmp_path / "run", "powerup.raw", columns)))
+    assert values["early_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_powerup_without_verify_cycle_fails(tmp_path):
     columns = powerup_columns([0.0] * 6)
     columns["v(l_halfen)"] = pulse(columns["time"], CAL_START, READY)
@@ -132,6 +160,24 @@ def test_wake_settling_known_answer(tmp_path, taus):
     values = figures(post("wake", write_run(tmp_path / "run", "wake.raw", wake_columns(taus))))
     assert values["settle_us"] == pytest.approx(TAU * math.log(25) * 1e6, rel=0.01)
     assert values["code"] == CODE
+
+
+# An output that peaks at 1.25 times its final value, once recovered from
+# the wake, gives an overshoot of 25%, whichever output it is.
+
+@pytest.mark.parametrize("index", [0, 5])
+def test_wake_overshoot_known_answer(tmp_path, index):
+    columns = wake_columns([TAU] * 6)
+    time = columns["time"]
+    name = OUTPUTS[index]
+    columns[f"i({name})"] = columns[f"i({name})"] - TARGET * pulse(time, WAKE + 12e-6, WAKE + 12.2e-6, 0.25)
+    values = figures(post("wake", write_run(tmp_path / "run", "wake.raw", columns)))
+    assert values["overshoot_pct"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_wake_without_overshoot(tmp_path):
+    values = figures(post("wake", write_run(tmp_path / "run", "wake.raw", wake_columns([TAU] * 6))))
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ==============================================================================

@@ -13,9 +13,10 @@ from synthetic import figures, run_post, write_raw
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "startup"
 
-REFERENCE = "i(@n.xdut.xm2.nsg13_lv_nmos[ids])"
-STARTUP = "i(@n.xdut.xms3.nsg13_lv_nmos[ids])"
+REFERENCE = "i(vrs)"
+STARTUP = "i(@n.xctrl.xms3.nsg13_lv_nmos[ids])"
 IREF = 3e-6
+LEAKAGE = 3e-9
 INJECTION = 15e-9
 DELAY = 5e-6
 TAU = 1e-6
@@ -30,6 +31,15 @@ def trace(shape, points=8001):
     reference = np.zeros_like(time)
     reference[running] = IREF * shape((time[running] - DELAY) / TAU)
     startup = np.where(running, INJECTION, 1e-6)
+    return {"time": time, REFERENCE: reference, STARTUP: startup}
+
+
+def dead_trace(points=8001):
+    # Leakage that creeps up with the supply ramp and never starts the loop
+    time = np.linspace(0.0, STOP, points)
+    time[0] = 1e-10
+    reference = LEAKAGE * np.minimum(time / DELAY, 1.0)
+    startup = np.full_like(time, 1e-6)
     return {"time": time, REFERENCE: reference, STARTUP: startup}
 
 
@@ -70,6 +80,28 @@ def test_slower_rise_settles_later():
 
 
 # ==============================================================================
+# Reference that never starts
+# ==============================================================================
+# Only the current is printed, so a row with a minimum on it fails, and the
+# settling rows fail as missing figures.
+
+def test_dead_reference_prints_only_the_current():
+    result = post(case("dead", dead_trace()))
+    values = figures(result)
+    assert set(values) == {"iref_ua"}
+    assert values["iref_ua"] == pytest.approx(LEAKAGE * 1e6, rel=1e-3)
+    assert "did not start" in result.stderr
+
+
+def test_weak_reference_counts_as_started():
+    columns = trace(lambda x: 1.0 - np.exp(-x))
+    columns[REFERENCE] = columns[REFERENCE] * 0.2e-6 / IREF
+    values = figures(post(case("weak", columns)))
+    assert values["iref_ua"] == pytest.approx(0.2, rel=1e-4)
+    assert "settle_us" in values and "inject_pct" in values
+
+
+# ==============================================================================
 # Failures
 # ==============================================================================
 
@@ -91,9 +123,10 @@ def test_missing_raw_file():
     assert_fails(post(folder), "raw file not found")
 
 
-def test_truncated_raw_file():
-    columns = trace(lambda x: 1.0 - np.exp(-x))
-    folder = case("truncated", columns, points=len(columns["time"]) + 10)
+@pytest.mark.parametrize("name, columns", [("truncated", trace(lambda x: 1.0 - np.exp(-x))),
+                                           ("truncated_dead", dead_trace())])
+def test_truncated_raw_file(name, columns):
+    folder = case(name, columns, points=len(columns["time"]) + 10)
     assert_fails(post(folder), "truncated")
 
 

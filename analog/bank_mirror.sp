@@ -1,0 +1,49 @@
+* ==============================================================================
+* bank_mirror.sp : matched units and cascodes of the bank, drawn
+* ==============================================================================
+
+.subckt bank_mirror VDDA VSS DIN DCP ISNK0 ISNK1 ISNK2 ISNK3 DPIN ISRC0 ISRC1 DCAL
++ GNIN GNCP GNS0 GNS1 GNS2 GNS3 GPIN GPS0 GPS1 GPCAL
++ CN CNS0 CNS1 CNS2 CNS3 CP CPS0 CPS1 CPCAL
+
+* Every unit gate and every output cascode gate has its own port, so the
+* switches, holds and enables around the mirror need no new drawing.
+
+* NMOS unit 39.6u/8.5u, gm/ID 14 at 10 uA, in saturation at 0.35 V at slow
+* NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
+* PMOS unit 30.8u/2.83u, gm/ID 12 at 10 uA, twice the first unit's area
+* PMOS cascode 24u/1u, gm/ID 16
+
+* NMOS input branch
+XNC_IN   DIN     CN      nin     VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u 
+XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+
+* NMOS copy into the PMOS input branch
+XNC_CP   DCP     CN      ncp     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
+XNU_CP   ncp     GNCP    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+
+* NMOS sinks
+XNC_S0   ISNK0   CNS0    ns0     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
+XNU_S0   ns0     GNS0    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNC_S1   ISNK1   CNS1    ns1     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
+XNU_S1   ns1     GNS1    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNC_S2   ISNK2   CNS2    ns2     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
+XNU_S2   ns2     GNS2    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNC_S3   ISNK3   CNS3    ns3     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
+XNU_S3   ns3     GNS3    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+
+* PMOS input branch
+XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPC_IN   DPIN    CP      pin     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+* PMOS sources
+XPU_S0   ps0     GPS0    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPC_S0   ISRC0   CPS0    ps0     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XPU_S1   ps1     GPS1    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPC_S1   ISRC1   CPS1    ps1     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+* Calibration copy
+XPU_CAL  pcal    GPCAL   VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPC_CAL  DCAL    CPCAL   pcal    VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+.ends bank_mirror
