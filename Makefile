@@ -182,4 +182,4 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: plots
 plots: $(VENV_STAMP)
 	python3 doc/plots.py $(RUN) --name "$(RUN_NAME)"
-	$(PYTHON_EXE) layout/plot_array.py
+	$(PYTHON_EXE) layout/plot_layout.py

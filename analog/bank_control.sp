@@ -19,7 +19,7 @@
 XWT_P    tnode   PDB     VDDA    VDDA sg13_lv_pmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge in sleep
 XWT_N    tdis    IMASTER VSS     VSS  sg13_lv_nmos w=2.48u  l=8.5u  ng=1 as=0.843p ad=0.843p ps=5.64u pd=5.64u ; unit / 16, 0.6 uA at 10 uA
 XWT_E    tnode   PDB     tdis    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; second off device in sleep
-XWT_C    tnode   VSS             cap_cmim     w=34u    l=34u                                                 ; 1.5 pF, about 1.5 us to the trip point
+XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, about 1.8 us to the trip point at 10 uA
 XWI1_N   tdone   tnode   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long devices against crowbar current on the slow edge
 XWI1_P   tdone   tnode   VDDA    VDDA sg13_lv_pmos w=0.3u   l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWI2_N   tbusy   tdone   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -5,7 +5,7 @@
 .subckt por VDDA VSS IPOR RSTN
 
 * Timing capacitor
-XCT    VDDA   IPOR   cap_cmim     w=48u   l=48u                                                               ; 3.4 pF, 3.5 us at fast to 7.5 us at slow after IPOR starts
+XCT    VDDA   IPOR   cap_cmim     w=47u   l=47u                                                               ; 3.3 pF, 3.4 us at fast to 7.2 us at slow after IPOR starts
 
 * Trigger
 * The output rises once IPOR falls below an NMOS threshold plus a diode drop,

@@ -46,9 +46,12 @@ XLOAD  vdda     0        cmp    cmp_n  iface_inv
 * Control
 * ------------------------------------------------------------------------------
 * reltol is tightened for this deck because at the project's 1e-4 some mismatch
-* samples abort with a time step too small at the first clock edge.
+* samples abort with a time step too small at the first clock edge. With the
+* extracted core one sample at slow still aborted at the end of an evaluation
+* pulse, and 1 Tohm from every node to ground (1 pA at 1 V, 60 nV across the
+* pin's 60 kOhm) lets it through.
 
-.option reltol=1e-5
+.option reltol=1e-5 rshunt=1e12
 
 * The first two trials sit at the window's edges, +-40 mV, and check the
 * polarity. A bisection follows. A trial whose two counted decisions differ

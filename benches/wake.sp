@@ -9,12 +9,12 @@ selbias wake: calibration, 30 us asleep with the code held, wake
 * ------------------------------------------------------------------------------
 * Supplies and sleep
 * ------------------------------------------------------------------------------
-* Sleep is requested at 36 us, 6.5 us after calibration ends at the slowest
-* corner, and is released at 66 us.
+* Sleep is requested at 38 us, 3.5 us after calibration ends at the slowest
+* corner, and is released at 68 us.
 
 .param tramp = 10u
-.param tsleep = 36u
-.param twake = 66u
+.param tsleep = 38u
+.param twake = 68u
 VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
 VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
 VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5n} 0)
@@ -24,7 +24,11 @@ VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5
 * Every node gets 1 Tohm to ground, 1 pA at 1.2 V and far below any device's
 * leakage. Without it, a floating node of the powered-down core stalled the
 * time step in sleep at the typical corner and the run took twice as long.
-.option rshunt=1e12
+* With the drawn core the run at tt still stopped on a time step too small at
+* a clock edge 18 us into sleep, on the branch of an output's load source,
+* which then carries femtoamperes. abstol of 10 pA, far below the microamperes
+* that the settling is judged on, lets it through.
+.option rshunt=1e12 abstol=1e-11
 
 * ------------------------------------------------------------------------------
 * Control
@@ -34,7 +38,7 @@ VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5
 set num_threads=1
 save v(sleep_src) v(vddd) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) v(l_ready) v(l_pd)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
-tran 10n 86u 0 20n uic
+tran 10n 88u 0 20n uic
 write wake.raw
 .endc
 

@@ -11,8 +11,9 @@ Design review
 The plan was reviewed before design, and a second reading of the plan and the
 specification followed. Every finding below held for the plan or the design
 as it was then, and is covered by the test or run named in the last column.
-Each was fixed in the design or its measurement, except DR-23 and DR-24,
-whose fix column gives the reason. Runs are benches of ``signoff run signoff/selbias.toml``, whose
+Each was fixed in the design or its measurement, except DR-24, whose fix
+column gives the reason. DR-23 was recorded without a fix and is fixed
+under DR-25. Runs are benches of ``signoff run signoff/selbias.toml``, whose
 rows give the figures, and tests are pytest cases under ``tests/``.
 
 The following table lists the findings of the first review.
@@ -281,3 +282,57 @@ benches and the flow. Each was met in a run named in its last column.
        its definition. A gain term from a second block code would remove
        the difference.
      - bench ``model``, row ``model_code``
+
+The following table lists the findings of the review of the landed design
+and of the plan of the second stage, which starts at DR-25. DR-29 and DR-30
+concern the PTAT output and the new search on wake, which are not built yet,
+and are listed in the pending list until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - On wake the start-up pulls VBP far below its operating point while
+       VBPC, whose feed waits for current from VBP, keeps the PMOS cascodes
+       off, so every output overshoots to about 8.5 times its value at tt
+       (85 uA in ISNK0).
+     - serious
+     - The start-up pulls VBPC with VBP and lets go at a few percent of the
+       bias current, the VBPC feed is four times wider, and a wake timer in
+       bank_control holds every output until a sixteenth of the restarted
+       master current has discharged a 1.5 pF capacitor (Design failures,
+       note 27).
+     - bench ``wake``, rows ``wake_overshoot`` and ``wake_settle`` at every
+       corner, on the extracted legs, mirror and comparator core
+   * - DR-26
+     - In reset and the first logic state the outputs follow the start-up
+       and the reset code, and during the search the sources follow every
+       trial code, up to 3.1 times their final value at fast with 72 kOhm.
+     - serious
+     - One hold covers the four sinks and the two sources, asserted while
+       READY is low, with a transmission gate and a clamp to VDDA on the
+       source gates. ICAL and the PMOS input branch stay on VGP.
+     - bench ``powerup``, row ``early_peak`` at every corner and RBIAS
+   * - DR-27
+     - A disabled output that leaves its unit on the shared gate line moves
+       charge on it and every running output with it.
+     - serious
+     - bank_mirror brings every unit gate and output cascode gate out on its
+       own port, so each output can get its own switch. The enables are not
+       built yet.
+     - pending list, until the enables are built
+   * - DR-28
+     - VBP kept near its operating point through sleep puts about 2 uA on the
+       sleep current at fast, against 200 nA.
+     - serious
+     - No wake fix keeps a bias line live in sleep. Every new path (the
+       timer's discharge, the VBPC pull of the start-up) has two off devices
+       in sleep.
+     - bench ``sleep``, row ``sleep_current``
+

@@ -355,13 +355,18 @@ with the overshoot of ISNK0 at tt, slow and fast:
    cascode bias is fed from IMASTER and arrives only after IMASTER has risen
    past its operating point, and the sinks followed it for 0.1 us.
 5. A wake timer in bank_control holds every output from PD until a 1.5 pF
-   capacitor, precharged in sleep, has been discharged by a sixteenth of
+   capacitor (34 um square), precharged in sleep, has been discharged by a sixteenth of
    the master current, which flows only once the reference and the DAC run:
    0.5%, 1.2% and 0.0%, with the outputs within 2% after 3.9 us, 5.3 us and
    4.5 us at the deck's fixed code.
 
 The design keeps changes 2 to 5. Held lines join their mirrors from their
-off rails, so they rise from below.
+off rails, so they rise from below. In the whole circuit the trimmed master
+current is near 10 uA at every corner, so at slow the timer ran twice as fast
+as in the deck and released the outputs 3.3 us after the wake, while VBP was
+still recovering. The first sign-off run read an overshoot of 7.4% there
+(wake bench, slow, 60 kOhm), and the timer's capacitor went from 34 um to
+38 um square.
 
 28. Hold net shorted to its port
 --------------------------------
@@ -396,5 +401,20 @@ the search, 2.8 uA for a few nanoseconds.
 
 With the new start-up, the reference restarts sooner after a 1 us supply
 drop, and RSTN rose 2.78 us after it at fast, against the project's 3 us
-(por_cycle, asleep 0). The timing capacitor is now 48 um square instead of
-45 um.
+(por_cycle, awake). A timing capacitor of 48 um square gave 3.50 us there
+and 7.52 us at slow, but 10.02 us at the crossed corner fast_wcs_cold,
+beyond 10 us. At 47 um square the crossed corners read 2.75 us
+(fast_hot_low) to 9.60 us (fast_wcs_cold), so the row of the crossings
+stays open on its low side only, as in note 21.
+
+32. Time steps too small with the drawn core
+--------------------------------------------
+
+With the extracted leaves two runs stopped on a time step too small. One
+mismatch sample of comp_trip at slow (sample 13) stopped at the end of an
+evaluation pulse on the input node, and the wake run at tt stopped at a clock
+edge 18 us into sleep, on the branch of a load source that then carries
+femtoamperes. The comparator deck now has 1 Tohm from every node to ground,
+as the wake deck has, and the wake deck an abstol of 10 pA. With these
+options the comparator sample ran through its whole search, and the wake run
+at tt ran past 60 us, beyond the instant where it had stopped.
