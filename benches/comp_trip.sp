@@ -49,7 +49,8 @@ XLOAD  vdda     0        cmp    cmp_n  iface_inv
 * samples abort with a time step too small at the first clock edge. With the
 * extracted core one sample at slow still aborted at the end of an evaluation
 * pulse, and 1 Tohm from every node to ground (1 pA at 1 V, 60 nV across the
-* pin's 60 kOhm) lets it through.
+* pin's 60 kOhm) lets it through. Two samples at slow still stopped there, so
+* the time step is held to 2 ns.
 
 .option reltol=1e-5 rshunt=1e12
 
@@ -72,14 +73,14 @@ let high = 40m
 alterparam vin = $&low
 reset
 save $probes
-tran 2n 2.9u 0 10n
+tran 2n 2.9u 0 2n
 write comp_trip.raw $probes
 set appendwrite
 
 alterparam vin = $&high
 reset
 save $probes
-tran 2n 2.9u 0 10n
+tran 2n 2.9u 0 2n
 write comp_trip.raw $probes
 
 * Search

@@ -417,4 +417,7 @@ edge 18 us into sleep, on the branch of a load source that then carries
 femtoamperes. The comparator deck now has 1 Tohm from every node to ground,
 as the wake deck has, and the wake deck an abstol of 10 pA. With these
 options the comparator sample ran through its whole search, and the wake run
-at tt ran past 60 us, beyond the instant where it had stopped.
+at tt ran past 60 us, beyond the instant where it had stopped. A schematic
+run of the comparator's 60 samples then stopped at two others (slow, samples
+12 and 17) in the same place, and both ran through with the time step held
+to 2 ns, which made a sample about a quarter slower (90 s against 72 s).

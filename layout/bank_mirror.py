@@ -7,6 +7,8 @@ from pathlib import Path
 
 import gdstk
 
+from trim_array import cut, cut_column, cut_row
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "bank_mirror.gds"
 GRID = 0.005
@@ -103,27 +105,6 @@ def box(cell, layer, x0, y0, x1, y1):
     x0, x1 = sorted((snap(x0), snap(x1)))
     y0, y1 = sorted((snap(y0), snap(y1)))
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def cut(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cut_row(cell, x0, x1, y, pitch=1.0):
-    """Contacts along a tie, never more than half a pitch from its ends (LU.d)."""
-    x0, x1 = x0 + 0.08, x1 - 0.08
-    count = max(1, int((x1 - x0 - CUT) // pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cut(cell, CONT, start + index * pitch, y, CUT)
-
-
-def cut_column(cell, x, y0, y1, pitch=1.0):
-    y0, y1 = y0 + 0.08, y1 - 0.08
-    count = max(1, int((y1 - y0 - CUT) // pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cut(cell, CONT, x, start + index * pitch, CUT)
 
 
 def via1(cell, x, y):
