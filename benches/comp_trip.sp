@@ -115,7 +115,7 @@ while count lt 28
   alterparam vin = $&middle
   reset
   save $probes
-  tran 2n 2.9u 0 10n
+  tran 2n 2.9u 0 2n
   write comp_trip.raw $probes
 
   * Decisions of the second and third cycles, as the post script reads them

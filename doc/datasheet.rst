@@ -353,38 +353,82 @@ carry about 0.5% less at code 116 than the model's linear I0 x code / 64
 6 Layout
 --------
 
-The trim array is the one drawn analog block. layout/trim_array.py draws it
-with gdstk as a grid of 45 by 5 unit PMOS (1.26 um by 10 um), 113.3 um by
-82.0 um, in one N-well with an ntap ring and a ptap ring. It holds the 127
-units of the seven bits and the two units of the half-LSB unit, and 96
-dummies close every edge. Each group lies symmetric about the array's centre
-in both axes, so a linear gradient cancels in every bit, and bit 0 and the
-half-LSB unit sit at the centre. The following figure shows the drawn array.
+6.1 Drawn leaves
+~~~~~~~~~~~~~~~~
+
+Every matched group of the analog core is drawn, each leaf by its own short
+gdstk script under layout/, and ``make layout`` writes them all to build/gds.
+The following table gives the drawn leaves and their matching.
+
+================  ===================  =================================================================
+Leaf              Size                 Matching
+================  ===================  =================================================================
+trim_array        113.3 um x 82.0 um   127 units and the half-LSB pair, every bit symmetric about the centre, 96 dummies
+ref_legs          89.0 um x 83.2 um    M1 and M2 interleaved 1 to 4 about a common centre, the two PMOS legs ABBA, dummies at every edge
+bank_mirror       182.0 um x 72.3 um   six NMOS units and four PMOS units, each set point-symmetric about its centre, dummies at every edge
+comparator_core   23.8 um x 20.7 um    input pair and kick devices as a cross-coupled quad, latch and resets mirrored about the pair's axis
+================  ===================  =================================================================
+
+Each leaf has an ntap ring round its N-well and a ptap ring tied to VSS, and
+every port is labelled on metal in its top cell. The PMOS units of ref_legs
+are the trim array's unit, so the reference's legs and the DAC match by
+construction. bank_mirror brings every unit gate and every output cascode
+gate out on its own port, so the switches and holds around it are drawn
+apart from the matched devices.
+
+The following table gives the sign-off of the drawn leaves (``signoff run``
+on each leaf's configuration, sign-off run of commit COMMIT). The last two
+columns give the leaf's own row on its extracted netlist and on its
+schematic, in the same bench with the blocks around it as schematics, at tt,
+slow and fast.
+
+================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
+Leaf              Area       DRC   LVS                  Wiring    Row                                         Extracted                           Schematic
+================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
+trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                EXTRACTED_ARRAY                     SCHEMATIC_ARRAY
+ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.62, 11.48, 11.07 us              11.64, 11.50, 11.10 us
+bank_mirror       13156 um2  0     20 devices, 31 pts   884 fF    mirror_settle, at most 350 ns               232.0, 227.7, 206.9 ns              219.4, 215.9, 197.1 ns
+comparator_core   493 um2    0     13 devices, 7 ports  37 fF     core_trip, within 0.5 mV                    -0.015, +0.063, -0.034 mV           -0.044, +0.024, -0.024 mV
+================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
+
+LVS counts devices after parallel fingers are merged and shorted dummies
+dropped. Wiring is the extracted capacitance, with no resistance. The
+extracted mirror settles about 13 ns slower than its schematic, because its
+gate lines add about 40 fF each to the NMOS input branch. The comparator's
+drawn core trips within 0.07 mV of VREF on nominal devices, against the
+0.5 mV of its row.
+
+The following figures show the drawn leaves, made by layout/plot_layout.py
+from the GDS that ``make layout`` writes.
 
 .. figure:: trim_array.png
 
-   Trim array, drawn layout, made by layout/plot_array.py from the GDS that
-   ``make layout`` writes.
+   Trim array, drawn layout.
 
-The following table gives the drawn array's sign-off (``signoff run
-signoff/trim_array.toml``, section 7.1).
+.. figure:: ref_legs.png
 
-===========================  ========================================
-Check                        Result
-===========================  ========================================
-DRC, the kit's KLayout       0 errors
-LVS against the schematic    match, 225 devices, 11 ports
-Extracted wiring             566 fF, capacitance only
-DAC settling (array_settle)  238, 246 and 211 ns at tt, slow and fast
-===========================  ========================================
+   Reference legs, drawn layout. The PMOS legs and their dummies are at the
+   top in their well, the interleaved M1 and M2 below, and RS at the right.
 
-The extracted array moves the figures very little, because its drains feed
-the low-impedance cascode sources of the switches.
+.. figure:: bank_mirror.png
+
+   Bank mirror, drawn layout. The PMOS units and cascodes are at the top in
+   their well, the NMOS units in two rows below, with the cascodes at the
+   right.
+
+.. figure:: comparator_core.png
+
+   Comparator core, drawn layout. The input quad is in the middle, the latch
+   and resets above it in the well, mirrored about the vertical axis.
+
+6.2 Routed logic
+~~~~~~~~~~~~~~~~
 
 The logic goes through the kit's stock OpenROAD flow (``make flow``, section
 7.2) into a block of 115.3 um by 115.3 um with 146 cells, 18 of them
-sequential, and 2052 um2 of cell area. The rest of the analog top is not drawn
-yet, and its wire loads are estimates in the schematics.
+sequential, and 2052 um2 of cell area. The switches, holds, start-up, bias
+diodes, POR, comparator logic and interface inverters are not drawn, and their
+wire loads are estimates in the schematics.
 
 7 Verification
 --------------

@@ -80,12 +80,18 @@ The following table lists the blocks. Each is one subcircuit in one file.
 
 | Block | File | Content |
 |---|---|---|
-| ref_core | analog/ref_core.sp | beta multiplier, cascoded mirrors, start-up, power-down, POR discharge copy |
+| ref_legs | analog/ref_legs.sp | drawn: M1 and M2 interleaved 1 to 4, RS, the two 16-unit PMOS legs, the four cascodes |
+| ref_control | analog/ref_control.sp | start-up, cascode bias, power-down clamps, POR discharge copy |
+| ref_core | analog/ref_core.sp | parent of the legs and the control |
 | trim_array | analog/trim_array.sp | 127 unit PMOS mirrors, half-LSB unit, dummies (typed out by analog/trim_gen.py) |
 | trim_switch | analog/trim_switch.sp | cascodes and steering pairs with their drivers (typed out by analog/trim_gen.py) |
 | trim_dac | analog/trim_dac.sp | parent of the array and the switches |
-| bank | analog/bank.sp | wide-swing cascode mirror bank with its own cascode bias |
-| comparator | analog/comparator.sp | StrongARM latch with SR latch and buffers |
+| bank_mirror | analog/bank_mirror.sp | drawn: six NMOS and four PMOS units with their ten cascodes, every gate on its own port |
+| bank_control | analog/bank_control.sp | output hold with its wake timer, gate switches, cascode-bias diodes, clamps, half-LSB sink |
+| bank | analog/bank.sp | parent of the mirror and the control |
+| comparator_core | analog/comparator_core.sp | drawn: input pair and kick devices, cross-coupled latch, resets, tail |
+| comparator_logic | analog/comparator_logic.sp | clock buffer, evaluation pulse, INN network, SR latch and buffers |
+| comparator | analog/comparator.sp | parent of the core and the logic |
 | por | analog/por.sp | power-on reset |
 | iface_inv | analog/iface_inv.sp | inverter at every crossing between the logic and the analog |
 | selbias | analog/selbias.sp | analog top, parent |
@@ -93,10 +99,10 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | logic testbenches | logic/tb/sar_bench.sv, logic/tb/sar_reset.sv | self-checking search, sleep and reset benches around a behavioural loop, in Icarus |
 | routed SAR | flow/ | ORFS design configuration, SDC and the script that runs the kit's flow at the slow and fast corners |
 | loop model | model/selbias.va | Verilog-A model of the reference, the DAC, the calibration copy and the comparator threshold |
-| trim array layout | layout/trim_array.py | gdstk script of the common-centroid array, `make layout` writes build/gds/trim_array.gds |
+| drawn leaves | layout/trim_array.py, ref_legs.py, bank_mirror.py, comparator_core.py | one gdstk script a leaf, `make layout` writes build/gds/LEAF.gds |
 | rule script | layout/rules.py | the project's own LU.b and wide-metal spacing measurement, with the klayout module |
 
-Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the PDK at the three corners, and the digital sizes from the inverter and latch delay tables of `sizing/delay.py` (`make tables` writes them under build/gmid and build/delay). The drawn array is shown in doc/trim_array.png, which `layout/plot_array.py` makes from the GDS.
+Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the PDK at the three corners, and the digital sizes from the inverter and latch delay tables of `sizing/delay.py` (`make tables` writes them under build/gmid and build/delay). The drawn leaves are shown in doc/trim_array.png, ref_legs.png, bank_mirror.png and comparator_core.png, which `layout/plot_layout.py` makes from the GDS.
 
 ## 3 Commands
 
@@ -106,7 +112,7 @@ A power-up calibration at the typical corner with 60 kOhm, which prints the fina
 
     make powerup
 
-The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/ at once: selbias, trim_array and crossings):
+The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/ at once: selbias, crossings, and trim_array, ref_legs, bank_mirror and comparator_core for the drawn leaves):
 
     make test
 
@@ -118,7 +124,7 @@ The following table gives the other targets.
 | `make sar_bench`, `make sar_reset` | the logic testbenches in Icarus, which print their figures |
 | `make flow` | the SAR through the kit's OpenROAD flow into build/flow, with its violations and slack |
 | `make tables` | the gm/ID and delay tables under build/gmid and build/delay |
-| `make layout` | build/gds/trim_array.gds |
+| `make layout` | build/gds/trim_array.gds, ref_legs.gds, bank_mirror.gds and comparator_core.gds |
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
