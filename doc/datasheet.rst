@@ -18,17 +18,22 @@ and one calibration copy. After every power-on a SAR search in SystemVerilog
 trims the DAC until the calibration copy develops VREF (0.6 V) across the
 external resistor RBIAS, so every output lands on 0.6 V/RBIAS (10 uA at
 60 kOhm). The code is held through sleep, and the analog core wakes in
-microseconds without a new calibration.
+microseconds without a new calibration. Every output is held off while READY
+is low and, after a wake, until the restarted bias has settled, so a load sees
+neither the reset code, nor the trial codes of the search, nor the bias
+restart.
 
 Every device is sg13_lv of the IHP SG13G2 PDK. The supply range is 1.08 V to
 1.32 V and the temperature range -20 C to 85 C.
 
 Every figure in this datasheet names its source. Unless a section says
 otherwise, figures come from the sign-off run of ``signoff run
-signoff/selbias.toml`` in CI (section 7.1), with every analog block as its
-schematic except the trim array, which is the netlist extracted from its drawn
-layout ("schematic, extracted array"), and with the logic co-simulated.
-Figures marked "model" come from the Verilog-A model of the loop.
+signoff/selbias.toml`` of commit bc37bfc in CI (section 7.1), with the four
+drawn leaves (trim array, reference legs, bank mirror and comparator core) as
+the netlists extracted from their layouts and the other blocks as schematics
+("schematic, extracted core", or the extracted leaves that a bench holds), and
+with the logic co-simulated. Figures marked "model" come from the Verilog-A
+model of the loop.
 
 2 Pins
 ------
@@ -76,31 +81,32 @@ cmp_clk    output     gated clock of the comparator
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and
 fast (ff, 1.32 V, 85 C, bcs passives). The following table gives the outputs
 after calibration on nominal devices (bench powerup, schematic, extracted
-array) beside the untrimmed outputs at the reset code 54 (bench untrimmed).
+core) beside the untrimmed outputs at the reset code 54 (bench untrimmed,
+schematic, extracted trim array, ref legs and bank mirror).
 
 ======  =====  ====  =====  =====  ======  =====  =========
 Corner  RBIAS  Code  ISNK0  ISRC0  Error   Bound  Untrimmed
 ======  =====  ====  =====  =====  ======  =====  =========
-tt      48 k   66    12.39  12.42  -0.84%  1.04%  -18.7%
-tt      60 k   53    9.972  9.996  -0.28%  1.26%  +1.6%
-tt      72 k   44    8.293  8.317  -0.48%  1.49%  +21.9%
-slow    48 k   116   12.47  12.47  -0.26%  0.48%  -52.9%
-slow    60 k   93    10.03  10.03  +0.32%  0.63%  -41.1%
-slow    72 k   77    8.330  8.336  -0.04%  0.77%  -29.3%
-fast    48 k   30    12.41  12.46  -0.71%  2.20%  +77.0%
-fast    60 k   24    9.962  10.00  -0.38%  2.58%  +121.3%
-fast    72 k   20    8.326  8.363  +0.35%  3.00%  +165.5%
+tt      48 k   66    12.39  12.41  -0.88%  1.04%  -18.8%
+tt      60 k   53    9.968  9.992  -0.32%  1.26%  +1.5%
+tt      72 k   44    8.290  8.314  -0.52%  1.48%  +21.9%
+slow    48 k   116   12.47  12.47  -0.27%  0.48%  -52.9%
+slow    60 k   93    10.03  10.03  +0.31%  0.63%  -41.1%
+slow    72 k   77    8.329  8.335  -0.05%  0.77%  -29.3%
+fast    48 k   30    12.36  12.40  -1.09%  2.14%  +76.3%
+fast    60 k   24    9.923  9.959  -0.77%  2.51%  +120.4%
+fast    72 k   20    8.294  8.326  -0.47%  2.91%  +164.5%
 ======  =====  ====  =====  =====  ======  =====  =========
 
 Currents are in uA, and ISNK1 to ISNK3 equal ISNK0 and ISRC1 equals ISRC0 on
 nominal devices. The error is that of the output furthest from 0.6 V/RBIAS,
 with its sign. The specification allows at most 7% for the trimmed error and
-for the bound, and the largest figures are 0.84% (tt, 48 kOhm) and 3.00%
+for the bound, and the largest figures are 1.09% (fast, 48 kOhm) and 2.91%
 (fast, 72 kOhm). The untrimmed column is the output at code 54 against the
-same target, so the trim reduces a spread of -52.9% to +165.5% to within
--0.84% to +0.35%. The search ends within 1 LSB of the pin's trip point at
-every corner and RBIAS (loop_error_lsb at most 0.37 LSB, at tt with 48 kOhm,
-and 0.018 LSB at tt with 60 kOhm).
+same target, so the trim reduces a spread of -52.9% to +164.5% to within
+-1.09% to +0.31%. The search ends within 1 LSB of the pin's trip point at
+every corner and RBIAS (loop_error_lsb at most 0.39 LSB, at tt with 48 kOhm,
+and 0.0005 LSB at tt with 60 kOhm).
 
 The trimmed error is the largest distance of the six outputs from
 0.6 V/RBIAS. The bound adds half a step at the final code to the largest
@@ -111,43 +117,52 @@ The following figure shows the untrimmed and the trimmed errors of the table.
 
 .. figure:: trim_error.png
 
-   Output error before and after calibration, sign-off run of commit e1dc5f8,
-   benches untrimmed and powerup, schematic, extracted array.
+   Output error before and after calibration, sign-off run of commit bc37bfc,
+   benches untrimmed and powerup, schematic, extracted core.
 
 3.2 Mismatch
 ~~~~~~~~~~~~
 
 The following table gives the mismatch figures at each corner, each from 20
 fixed-seed samples (benches comp_trip and copy_ratio, schematic, extracted
-array for copy_ratio).
+comparator core in comp_trip and extracted trim array, ref legs and bank
+mirror in copy_ratio).
 
 ===========================================  =================  =================  =================  ===============
 Figure                                       tt                 slow               fast               Limit
 ===========================================  =================  =================  =================  ===============
-Comparator trip offset, mean -3 to +3 sigma  -3.47 to +3.69 mV  -3.17 to +3.61 mV  -3.55 to +3.59 mV  42 mV (stretch)
-Sink to copy ratio, mean -3 to +3 sigma      -3.13 to +2.14%    -3.28 to +2.93%    -2.83 to +1.36%    7% (stretch)
-Source to copy ratio, mean -3 to +3 sigma    -1.97 to +1.81%    -2.11 to +2.03%    -1.94 to +1.59%    7% (stretch)
-Comparator memory zone, worst sample         0.0098 mV          0.029 mV           0.020 mV           0.1 mV
+Comparator trip offset, mean -3 to +3 sigma  -4.64 to +4.39 mV  -4.56 to +4.40 mV  -4.74 to +4.37 mV  42 mV (stretch)
+Sink to copy ratio, mean -3 to +3 sigma      -3.24 to +1.96%    -3.45 to +2.72%    -2.98 to +1.51%    7% (stretch)
+Source to copy ratio, mean -3 to +3 sigma    -1.77 to +1.74%    -1.90 to +1.94%    -1.74 to +1.51%    7% (stretch)
+Comparator memory zone, worst sample         0.020 mV           0.029 mV           0.020 mV           0.1 mV
 ===========================================  =================  =================  =================  ===============
 
 At the slow corner, where the codes are highest, the code needed at 48 kOhm
-spreads over the same 20 samples to a mean plus three sigma of 120.0, below
+spreads over the same 20 samples to a mean plus three sigma of 121.0, below
 the limit of 125 (bench copy_ratio, row top_code). The half-LSB sink on nominal
-devices is 0.564, 0.564 and 0.543 steps at tt, slow and fast (row half_lsb,
+devices is 0.564, 0.563 and 0.543 steps at tt, slow and fast (row half_lsb,
 0.4 to 0.6).
+
+Splitting the reference, the bank and the comparator into leaves changed the
+order of their devices and so which mismatch draw each device takes, and the
+extracted leaves draw finger by finger. The same 20 seeds then gave a
+comparator sigma of 1.5 mV at every corner against about 1.2 mV before, and a
+sink ratio of -3.45% at slow against -3.28%. Both are estimates from 20
+samples.
 
 The accuracy goal adds the comparator offset (as a share of the pin voltage)
 and the larger of the two ratio errors to the trimmed error and to the bound,
 taking each term at its worst corner.
 
 The following table gives the two sums of the sign-off run, each against the
-7% accuracy goal.
+7% accuracy goal. The bound's sum misses the goal by 0.16%, and stands in the
+pending list (section 7.4).
 
 =============  =====  ===================  =====  =====
-Sum            Base   Comparator, 3.69 mV  Ratio  Total
+Sum            Base   Comparator, 4.74 mV  Ratio  Total
 =============  =====  ===================  =====  =====
-Trimmed error  0.84%  0.62%                3.28%  4.74%
-Bound          3.00%  0.62%                3.28%  6.90%
+Trimmed error  1.09%  0.79%                3.45%  5.34%
+Bound          2.91%  0.79%                3.45%  7.16%
 =============  =====  ===================  =====  =====
 
 3.3 Temperature and supply
@@ -155,15 +170,16 @@ Bound          3.00%  0.62%                3.28%  6.90%
 
 The following table gives the outputs' dependence on temperature and supply
 at each corner (benches untrimmed, supply and knee of the sign-off run of
-commit e1dc5f8, schematic, extracted array). The drifts are those of ISNK0 from
+commit bc37bfc, schematic, extracted core in supply and extracted trim array,
+ref legs and bank mirror in untrimmed and knee). The drifts are those of ISNK0 from
 -20 C to 85 C at the corner's supply.
 
 =============================================  ========  ========  ========  ======
 Figure                                         tt        slow      fast      Limit
 =============================================  ========  ========  ========  ======
-Untrimmed drift at code 54, of the 27 C value  77.0%     71.6%     82.4%     none
+Untrimmed drift at code 54, of the 27 C value  76.8%     71.6%     81.9%     none
 Trimmed drift after calibration                0.73 %/K  0.91 %/K  0.51 %/K  none
-Supply sensitivity, 1.08 V to 1.32 V           2.60 %/V  1.91 %/V  3.21 %/V  20 %/V
+Supply sensitivity, 1.08 V to 1.32 V           2.56 %/V  1.76 %/V  3.03 %/V  20 %/V
 Sink knee margin below 0.35 V, 48 kOhm         103 mV    138 mV    59 mV     0 V
 Source knee margin, 48 kOhm                    100 mV    121 mV    76 mV     0 V
 =============================================  ========  ========  ========  ======
@@ -181,27 +197,31 @@ The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
 
 .. figure:: supply.png
 
-   Output current against supply, sign-off run of commit e1dc5f8, bench supply,
-   schematic, extracted array.
+   Output current against supply, sign-off run of commit bc37bfc, bench supply,
+   schematic, extracted core.
 
 3.4 Supply current
 ~~~~~~~~~~~~~~~~~~
 
 The following table gives the analog supply current, without the currents of
 the six outputs (bench powerup after calibration, bench sleep, sign-off run of
-commit e1dc5f8, schematic, extracted array).
+commit bc37bfc, schematic, extracted core).
 
 ===============  =======  =======  =======  ============================
 Condition        tt       slow     fast     Limit
 ===============  =======  =======  =======  ============================
-Active, 60 kOhm  50.0 uA  36.9 uA  86.0 uA  80 uA at tt and 1.2 V only
-Active, 48 kOhm  54.4 uA  41.2 uA  90.5 uA  none
-Asleep, 85 C     n/a      n/a      101 nA   200 nA at fast and 85 C only
+Active, 60 kOhm  51.1 uA  37.6 uA  87.8 uA  80 uA at tt and 1.2 V only
+Active, 48 kOhm  55.4 uA  42.0 uA  92.2 uA  none
+Asleep, 85 C     n/a      n/a      111 nA   200 nA at fast and 85 C only
 ===============  =======  =======  =======  ============================
 
 The reference's branches carry the untrimmed reference current, which is 3.8
 times larger at fast than at slow, so the active current grows from slow to
-fast. The specification bounds it at tt and 1.2 V only.
+fast. The specification bounds it at tt and 1.2 V only. The VBPC feed of
+the reference, four times wider for the wake, carries about 1.1 uA more, and
+the active current at tt rose from 50.0 uA to 51.1 uA. With the output hold,
+the wake timer and the new start-up the current asleep rose from 101 nA to
+111 nA, against the limit of 200 nA and the goal of 100 nA.
 
 3.5 Output current noise
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,7 +232,10 @@ of the calibrated, static circuit, in which no clocked circuit runs because
 the comparator's clock has stopped. The bench (noise, not a sign-off row) sets
 the code that the calibration would reach at 60 kOhm and holds ISNK0 at
 0.35 V. It was run once a corner with ``signoff sim signoff/selbias.toml noise
---corner CORNER`` on commit e1dc5f8 (schematic, extracted array).
+--corner CORNER`` on commit e1dc5f8 (schematic, extracted array), before the
+reference, the bank and the comparator were split and drawn, and was not run
+again. The deck now runs with ``--schematic``, because the extracted legs
+renumber the reference resistor whose share it reports.
 
 ===============================  =============  =============  =============
 Figure, ISNK0 at 60 kOhm         tt, code 53    slow, code 92  fast, code 24
@@ -233,35 +256,44 @@ total.
 The calibration runs from the 1 MHz CLK. After RSTN rises and passes the
 two-flop synchroniser, the logic sets code 64 and waits eight cycles, decides
 seven bits, one a cycle, and spends one verify cycle before READY rises. The
-following table gives the timing figures of the sign-off run of commit e1dc5f8
-(schematic, with the extracted array where the bench includes the DAC).
+following table gives the timing figures of the sign-off run of commit
+bc37bfc (schematic, extracted core where the bench holds the drawn leaves).
 
-===================================================  ===============  ===============  ==========  =============
-Figure                                               tt               slow             fast        Limit
-===================================================  ===============  ===============  ==========  =============
-Calibration, from the ramp crossing 1.08 V to READY  19.5 us          19.5 us          20.3 us     60 us
-Reference start-up to 2% of its final current        7.03 us          8.15 us          7.83 us     20 us
-RSTN release after the reference starts              5.38 to 5.53 us  6.18 to 6.35 us  3.19 us     3 to 10 us
-Reset length after a supply drop of 1 us to 100 us   7.12 us          8.44 us          6.44 us     at least 3 us
-Wake settling to 2% of the outputs, code held        5.41 us          6.08 us          4.31 us     10 us
-DAC settling, code 64 to 32 and back                 238 ns           246 ns           211 ns      350 ns
-Pin residual 950 ns after a step                     0.126 step       0.119 step       0.040 step  0.2 step
-===================================================  ===============  ===============  ==========  =============
+====================================================  ===============  ===============  ===============  =============
+Figure                                                tt               slow             fast             Limit
+====================================================  ===============  ===============  ===============  =============
+Calibration, from the ramp crossing 1.08 V to READY   23.5 us          23.5 us          22.3 us          60 us
+Reference start-up to 2% of its final current         11.7 us          11.5 us          11.1 us          20 us
+RSTN release after the reference starts               6.02 to 6.32 us  6.33 to 7.19 us  3.24 to 4.09 us  3 to 10 us
+Reset length after a supply drop of 1 us to 100 us    8.67 us          9.56 us          4.70 us          at least 3 us
+Wake settling to 2% of the outputs, code held         4.55 us          5.31 us          5.32 us          10 us
+Wake overshoot, largest output over its final value   0.28%            4.51%            0.00%            10%
+Largest output before READY, of its final value       2.8%             1.4%             34.3%            110%
+DAC settling, code 64 to 32 and back                  219 ns           216 ns           197 ns           350 ns
+Pin residual 950 ns after a step                      0.117 step       0.108 step       0.039 step       0.2 step
+====================================================  ===============  ===============  ===============  =============
 
 The DAC figures come from the sign-off run of signoff/trim_array.toml with the
 extracted array and the other blocks as schematics. The supply ramp rises from
-0 V to the corner's supply in 10 us. The start-up injection, the change of
-the reference current caused by the start-up circuit once running, is 0.17%
-at worst (fast, limit 1%), and the largest open-loop gain of the reference's
-positive feedback loop is 0.48 (fast, limit 0.8).
+0 V to the corner's supply in 10 us. The start-up bench loads the reference
+with the DAC at code 64 and the bank, and its legs are extracted. The
+start-up injection, the change of the reference current caused by the
+start-up circuit once running, is 0.022% at worst (fast, limit 1%), and the
+largest open-loop gain of the reference's positive feedback loop is 0.48
+(fast, limit 0.8).
 
-After wake the outputs overshoot before they settle, to a peak of 84.8 uA at
-tt, 93.8 uA at slow and 41.3 uA at fast in ISNK0, and stay above twice their
-final value for 0.85 us to 1.54 us. A load that cannot take this should
-wait 2 us after SLEEP falls (Design review, DR-23).
+The start-up pulls VBP with about 2 uA, below the reference current, so
+READY comes about 4 us later than with the first start-up, which pulled VBP
+far below its operating point. The start-up figures now include the DAC's
+gates on VBP, which the first start-up bench estimated at 1.5 pF.
+The largest output before READY is a glitch of a few nanoseconds at a clock
+edge of the search, 2.8 uA at fast with 72 kOhm, and every output is
+otherwise off. After a wake the outputs stay off until the wake timer
+releases them, 3 us to 4 us after SLEEP falls, and then rise to their values
+from below (section 5.2).
 
 At the crossed corner that is fast and hot at 1.08 V (Crossed corners,
-section 3) RSTN releases 2.47 us after the reference starts, below the 3 us
+section 3) RSTN releases 2.75 us after the reference starts, below the 3 us
 limit (section 7.4).
 
 5 Operation
@@ -283,8 +315,16 @@ too small.
 The calibration copy carries a half-LSB sink while HALFEN is high, so the
 search ends on the code nearest to the target rather than the one below it.
 After bit 0 one verify cycle follows at the final code with HALFEN low, and
-READY then rises, CALEN falls and the comparator clock stops. The sinks are
-off while CALEN is high and rejoin the master once READY rises.
+READY then rises, CALEN falls and the comparator clock stops.
+
+Every output is held off while READY is low, from the start of the supply
+ramp to the end of the verify cycle, without a clock. The hold opens the gate
+switch of the sinks and clamps their gates to VSS, and opens the transmission
+gate of the sources and clamps their gates to VDDA. The calibration copy, the
+NMOS copy and the PMOS input branch stay on their lines, so the search sees
+the same mirror with or without the hold. Once READY rises the output gates
+join their lines from their off rails, so the outputs rise to their values
+from below.
 
 The following figure shows a calibration at the typical corner with 60 kOhm.
 The code is 54 during reset, 64 while the pin settles, and the search ends on
@@ -292,8 +332,8 @@ code 53, after which READY rises and CALEN removes the calibration copy.
 
 .. figure:: calibration.png
 
-   Power-up calibration, sign-off run of commit e1dc5f8, bench powerup at tt and
-   60 kOhm, schematic, extracted array.
+   Power-up calibration, sign-off run of commit bc37bfc, bench powerup at tt and
+   60 kOhm, schematic, extracted core.
 
 5.2 Sleep and wake
 ~~~~~~~~~~~~~~~~~~
@@ -304,13 +344,22 @@ gate to its off rail, and every path from VDDA then has two off devices in
 series. The code register is written only during calibration, so the code is
 held through sleep, and the outputs return without a new calibration.
 
+On wake the start-up pulls VBP weakly and VBPC hard, so the PMOS cascodes
+conduct as soon as VBP moves, and it lets go once the reference's cascode bias
+carries a few percent of its current. The bank's wake timer holds every
+output from PD until a 1.9 pF capacitor, precharged in sleep, has been
+discharged by a sixteenth of the master current, which flows only once the
+restarted reference and DAC deliver it. The outputs are then released onto
+settled lines and rise from below. In sleep every path of the timer has two
+off devices.
+
 The following figure shows the outputs as the core wakes at the typical
 corner with 60 kOhm, with the code held from the calibration before sleep.
 
 .. figure:: wake.png
 
-   Wake from sleep, sign-off run of commit e1dc5f8, bench wake at tt, schematic,
-   extracted array. The dotted lines lie 2% above and below 10 uA.
+   Wake from sleep, sign-off run of commit bc37bfc, bench wake at tt, schematic,
+   extracted core. The dotted lines lie 2% above and below 10 uA.
 
 5.3 Loop model
 ~~~~~~~~~~~~~~
@@ -328,9 +377,9 @@ an XSPICE d_dff clocked by CMPCLK between the model's output and the logic,
 because a continuous threshold would flip CMP within a clock period whenever
 the pin crosses it, and the search would oscillate.
 
-The bench model of the sign-off run of commit e1dc5f8 takes the model's
+The bench model of the sign-off run of commit bc37bfc takes the model's
 parameters at each corner from simulations of the blocks (schematic, extracted
-array) in the same run. I0, the copy ratio and the half-LSB current come from
+core) in the same run. I0, the copy ratio and the half-LSB current come from
 the reference, DAC and bank at code 64, and the offset from a bisection of the
 comparator's trip point. It then runs the model with the logic at 48, 60 and
 72 kOhm and the whole transistor circuit at the same values.
@@ -338,9 +387,9 @@ comparator's trip point. It then runs the model with the logic at 48, 60 and
 ======  ========  =====  ========  =========  ===========  ================  ==========
 Corner  I0        Ratio  ihalf     Offset     Model codes  Transistor codes  Difference
 ======  ========  =====  ========  =========  ===========  ================  ==========
-tt      11.84 uA  1.018  105.3 nA  -0.034 mV  66, 53, 44   66, 53, 44        0
-slow    6.737 uA  1.033  59.9 nA   +0.039 mV  115, 92, 77  116, 93, 77       1
-fast    25.91 uA  1.021  222.3 nA  -0.034 mV  30, 24, 20   30, 24, 20        0
+tt      11.84 uA  1.018  105.2 nA  -0.015 mV  66, 53, 44   66, 53, 44        0
+slow    6.736 uA  1.033  59.7 nA   +0.063 mV  115, 92, 77  116, 93, 77       1
+fast    25.81 uA  1.021  221.4 nA  -0.034 mV  30, 24, 20   30, 24, 20        0
 ======  ========  =====  ========  =========  ===========  ================  ==========
 
 The codes are given for 48, 60 and 72 kOhm in turn. The model agrees with the
@@ -377,7 +426,7 @@ gate out on its own port, so the switches and holds around it are drawn
 apart from the matched devices.
 
 The following table gives the sign-off of the drawn leaves (``signoff run``
-on each leaf's configuration, sign-off run of commit COMMIT). The last two
+on each leaf's configuration, sign-off run of commit bc37bfc). The last two
 columns give the leaf's own row on its extracted netlist and on its
 schematic, in the same bench with the blocks around it as schematics, at tt,
 slow and fast.
@@ -385,18 +434,20 @@ slow and fast.
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 Leaf              Area       DRC   LVS                  Wiring    Row                                         Extracted                           Schematic
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
-trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                EXTRACTED_ARRAY                     SCHEMATIC_ARRAY
+trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                219.4, 215.9, 197.1 ns              219.4, 215.9, 197.1 ns           
 ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.62, 11.48, 11.07 us              11.64, 11.50, 11.10 us
-bank_mirror       13156 um2  0     20 devices, 31 pts   884 fF    mirror_settle, at most 350 ns               232.0, 227.7, 206.9 ns              219.4, 215.9, 197.1 ns
+bank_mirror       13156 um2  0     20 devices, 31 pts   884 fF    mirror_settle, at most 350 ns               231.9, 227.6, 207.3 ns              219.4, 215.9, 197.1 ns
 comparator_core   493 um2    0     13 devices, 7 ports  37 fF     core_trip, within 0.5 mV                    -0.015, +0.063, -0.034 mV           -0.044, +0.024, -0.024 mV
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 
 LVS counts devices after parallel fingers are merged and shorted dummies
 dropped. Wiring is the extracted capacitance, with no resistance. The
-extracted mirror settles about 13 ns slower than its schematic, because its
-gate lines add about 40 fF each to the NMOS input branch. The comparator's
-drawn core trips within 0.07 mV of VREF on nominal devices, against the
-0.5 mV of its row.
+extracted mirror settles about 12 ns slower than its schematic. Its NMOS gate
+lines carry 37 fF to 43 fF each of extracted wiring on the input branch. The
+extracted array moves the DAC's settling by less than 0.1 ns, because its
+drains feed the low-impedance cascode sources of the switches. The
+comparator's drawn core trips within 0.07 mV of VREF on nominal devices,
+against the 0.5 mV of its row.
 
 The following figures show the drawn leaves, made by layout/plot_layout.py
 from the GDS that ``make layout`` writes.
@@ -436,30 +487,40 @@ wire loads are estimates in the schematics.
 7.1 Sign-off
 ~~~~~~~~~~~~
 
-The figures of this datasheet come from one run of ``make test`` on commit
-e1dc5f8, which runs pytest (230 tests) and then ``signoff run`` on every
-configuration in signoff/. The following table gives the verdicts of that run.
+The figures of this datasheet come from one run of ``.ci/run`` on a fresh
+clone of commit bc37bfc, which runs pytest (239 tests) and then ``signoff
+run`` on every configuration in signoff/. The following table gives the
+verdicts of that run.
 
-==========  ============  =======================================================
-Run         Verdict       Items
-==========  ============  =======================================================
-selbias     SIGNOFF OPEN  lock 2 of 2, spec 28 of 28, goals 2 of 2, faults 3 of 4
-trim_array  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1
-crossings   SIGNOFF OPEN  spec 4 of 5, por_delay open
-==========  ============  =======================================================
+===============  ============  ==========================================================
+Run              Verdict       Items
+===============  ============  ==========================================================
+selbias          SIGNOFF FAIL  lock 2 of 2, spec 31 of 31, goals 1 of 2, faults 3 of 4
+crossings        SIGNOFF OPEN  spec 4 of 5, por_delay open and out of reach
+trim_array       SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1
+ref_legs         SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1
+bank_mirror      SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2
+comparator_core  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1, faults 1 of 1
+===============  ============  ==========================================================
 
 selbias runs every bench at tt, slow and fast, the mismatch benches with 20
-fixed-seed samples a corner, and the logic, flow and rule commands once.
-Every row of the selbias run is met, and its one open item is the missed
-fault of section 7.3. The crossings run repeats the block benches at the
-crossed corners. Every analog block is its
-schematic, with junction areas and estimated wire loads, except the trim
-array, which is the netlist extracted from its drawn layout.
+fixed-seed samples a corner, and the logic, flow and rule commands once, with
+the four drawn leaves extracted and the other blocks as schematics with
+junction areas and estimated wire loads. Every row of the selbias run is met.
+Its two failed items were the goal bound_with_mismatch_pct (7.16% against 7%,
+section 3.2) and the planted fault startup_release, whose start-up at slow
+never settled within the run, so the bench gave no figure there and missed
+the 1% row at tt and fast. The next commit lists the goal in the pending list
+and plants that fault as the gate of XMS2 on VBN (section 7.3), which a run of
+the startup bench in a patched copy showed at 54%, 69% and 27% at tt, slow
+and fast. Each drawn leaf's own run checks DRC, LVS and its row on its
+extracted netlist, and the crossings run repeats the block benches at the
+crossed corners.
 
 7.2 Logic
 ~~~~~~~~~
 
-The following table gives the logic's figures (sign-off run of commit e1dc5f8).
+The following table gives the logic's figures (sign-off run of commit bc37bfc).
 The testbenches simulate logic/sar.sv in Icarus Verilog around a behavioural
 model of the loop with the equations of section 5.3.
 
@@ -500,36 +561,43 @@ ties in the routed SAR.
 
 Each planted fault is a patch that signoff applies to a copy of the project,
 after which the named row must fail. The following table gives the results of
-the sign-off run of commit e1dc5f8.
+the sign-off run of commit bc37bfc and the drawn leaves' runs.
 
-==================  ============================================  ==============  ==========================
-Fault               Change                                        Row             Result
-==================  ============================================  ==============  ==========================
-startup_release     start-up pull-down XMS2 1 um wide, not 10 um  startup_off     caught, 246% at slow
-startup_enable      second start-up switch XMS3E gated by PD      ref_startup     missed (section 7.4)
-half_lsb_width      half-LSB mirror drawn at twice its width      half_lsb        caught, 1.09 to 1.35 steps
-sleep_before_ready  sleep honoured before READY                   logic_failures  caught, 2106 failures
-==================  ============================================  ==============  ==========================
+=====================  ===================================================  ==============  ==========================================
+Fault                  Change                                               Row             Result
+=====================  ===================================================  ==============  ==========================================
+startup_enable         second start-up switch XMS3E gated by PD             ref_started     caught, 0.00005 uA at slow
+startup_release        start-up pull-down XMS2 0.3 um wide, not 4 um        startup_off     missed, no figure at slow (section 7.1)
+half_lsb_width         half-LSB mirror drawn at twice its width             half_lsb        caught, 1.09 to 1.34 steps
+sleep_before_ready     sleep honoured before READY                          logic_failures  caught, 2106 failures
+layout_bit5_on_bit4    one bit 5 unit strapped to bit 4 in the trim array   LVS             caught
+comparator_latch_wire  OUTP riser run 2.5 um beside the CLK line            core_trip       caught, 5.48 to 6.87 mV
+=====================  ===================================================  ==============  ==========================================
 
-The trim array's own run has one planted fault, which its run catches.
+The last two run in the configurations of their drawn leaves. The fault
+startup_release is now the gate of XMS2 on VBN, where it was in the first
+start-up, instead of a narrow XMS2.
 
 7.4 Open items
 ~~~~~~~~~~~~~~
 
 The following items are open.
 
-* RSTN releases 2.47 us after the reference starts at the crossed corner that
-  is fast and hot at 1.08 V, below the limit of 3 us, and 8.55 us at the
-  slowest crossed corner. Three designs were tried, and the design failure
-  notes record them (1.88 us to 7.00 us, 2.55 us to 8.98 us, and no reset at
-  one corner). The reference current spreads 3.9 times over the crossed
-  corners, and a POR that needs no clock needs its timing capacitor to VSS.
-  The calibration is not affected.
-* The planted fault startup_enable keeps the reference from starting, but the
-  startup bench then stops with an error at two corners instead of reporting
-  a failing figure, so signoff counts the fault as not caught.
-* The outputs overshoot for about 1 us after wake (section 4).
-* The rest of the analog top is not drawn, so only the trim array has
-  extracted figures.
+* RSTN releases 2.75 us after the reference starts at the crossed corner that
+  is fast and hot at 1.08 V, below the limit of 3 us, and 9.60 us at the
+  slowest crossed corner. Three designs were tried, and their records are
+  kept beside the design failure notes (1.88 us to 7.00 us, 2.55 us to
+  8.98 us, and no reset at one corner). The row is recorded as out of reach.
+  The reference current spreads 3.9 times over the crossed corners, and a POR
+  that needs no clock needs its timing capacitor to VSS. The calibration is
+  not affected.
+* The bound with mismatch is 7.16% against the 7% goal (section 3.2).
+* The wake settling meets its 10 us row at 4.55 us to 5.32 us, but not the
+  3 us goal, and the current asleep meets its 200 nA row at 111 nA, but not
+  the 100 nA goal.
+* The new search on wake, the output enables and the PTAT output are not
+  built yet.
+* The switches, holds, start-up, bias diodes, POR, comparator logic and
+  interface inverters are not drawn, and their wire loads are estimates.
 * The density rules are not checked on the routed SAR, which fails them
   without the chip's fill (section 7.2).

@@ -421,3 +421,17 @@ at tt ran past 60 us, beyond the instant where it had stopped. A schematic
 run of the comparator's 60 samples then stopped at two others (slow, samples
 12 and 17) in the same place, and both ran through with the time step held
 to 2 ns, which made a sample about a quarter slower (90 s against 72 s).
+
+33. CI over its time budget with the extracted core
+---------------------------------------------------
+
+CI on a fresh clone of commit bc37bfc took 33 min 55 s, against 19 min 5 s
+before the split and the 25-minute budget. One power-up run at tt with
+60 kOhm, started side by side under the same load, took 187 s on the design
+before the split, 201 s on the split schematics and 356 s with the four
+drawn leaves extracted. The extracted leaves hold every finger and every
+dummy as a device of its own, so the bank mirror's 20 devices become 164 and
+the reference legs' 9 become 155. The whole-circuit benches are the longest runs of
+the sign-off, so the time grows with them. No fix is in this release. The
+benches' run lengths and the number of whole-circuit runs are the places to
+cut.

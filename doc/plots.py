@@ -49,13 +49,22 @@ def bench_folder(run, bench, case):
     return folder
 
 
+DRAWN = ("trim_array", "ref_legs", "bank_mirror", "comparator_core")
+
+
 def netlist_label(folder):
     # signoff heads each block in cells.spice, and an extracted block says so
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise MeasureError(f"{cells} is missing, so the netlist of the run is unknown")
-    extracted = re.search(r"^\* trim_array, extracted", cells.read_text(), re.MULTILINE)
-    return "schematic, extracted array" if extracted else "schematic"
+    text = cells.read_text()
+    drawn = [leaf for leaf in DRAWN if re.search(rf"^\* {leaf}, extracted", text, re.MULTILINE)]
+    if not drawn:
+        return "schematic"
+    if len(drawn) == len(DRAWN):
+        return "schematic, extracted core"
+    names = [name.replace("_", " ") for name in drawn]
+    return "schematic, extracted " + " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
 
 
 def post_figures(folder):

@@ -17,60 +17,75 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the sign-off run of commit e1dc5f8 (`make test`, which runs pytest and then `signoff run` on signoff/selbias.toml, signoff/trim_array.toml and signoff/crossings.toml). Every analog block is its schematic except the trim array, which is the netlist extracted from its drawn layout ("schematic, extracted array" in the last column), and the logic is co-simulated. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of the CI run of commit bc37bfc (`.ci/run` on a fresh clone, whose `make test` runs pytest and then `signoff run` on every configuration in signoff/). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts and every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "extracted core" where the bench holds all four drawn leaves, or the extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.018 LSB | tt, 60 kOhm | schematic, extracted array |
-| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.37 LSB | tt, 48 kOhm | schematic, extracted array |
-| Trimmed output error, nominal devices (error_pct) | at most 7% | 0.84% | tt, 48 kOhm | schematic, extracted array |
-| Half a step plus copy error (bound_pct, own row) | at most 7% | 3.00% | fast, 72 kOhm | schematic, extracted array |
-| Comparator trip point, three sigma | within 42 mV (stretch) | 3.69, 3.61 and 3.59 mV | tt, slow, fast | schematic |
-| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow | schematic |
-| Sink to copy ratio, three sigma | within 7% (stretch) | -3.13%, -3.28% and -2.83% | tt, slow, fast | schematic, extracted array |
-| Source to copy ratio, three sigma | within 7% (stretch) | -1.97%, -2.11% and -1.94% | tt, slow, fast | schematic, extracted array |
-| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 120.0 | slow | schematic, extracted array |
-| Accuracy goal, trimmed error plus mismatch | at most 7% | 4.74% | all corners | schematic, extracted array |
-| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 6.90% | all corners | schematic, extracted array |
-| Calibration time from the ramp crossing 1.08 V | at most 60 us | 20.3 us | fast | schematic, extracted array |
-| Wake settling to 2%, code held | at most 10 us | 6.08 us | slow | schematic, extracted array |
-| Analog supply current asleep | at most 200 nA | 101 nA | fast | schematic, extracted array |
-| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.21%/V | fast | schematic, extracted array |
-| Analog supply current less the outputs | at most 80 uA | 50.0 uA | tt, 60 kOhm | schematic, extracted array |
-| Reference start-up to 2% | at most 20 us | 8.15 us | slow | schematic |
-| Start-up injection once running | at most 1% | 0.17% | fast | schematic |
-| Reference loop gain | at most 0.8 | 0.48 | fast | schematic |
-| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 6.44 us | fast | schematic |
-| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.19 us to 6.35 us | fast to slow | schematic |
-| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners | schematic, extracted array |
-| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm | schematic, extracted array |
-| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 238, 246 and 211 ns | tt, slow, fast | extracted array, other blocks schematic |
-| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.126 step | tt | extracted array, other blocks schematic |
-| Wide-metal spacing violations, own script (own row) | 0 | 0 | trim array and routed SAR | drawn and routed layout |
-| LU.b violations, own script (own row) | 0 | 0 | trim array and routed SAR | drawn and routed layout |
-| Model against transistors, final codes (model_code) | at most 1 LSB | 1 LSB | slow, 48 and 60 kOhm | model, schematic, extracted array |
+| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.0005 LSB | tt, 60 kOhm | schematic, extracted core |
+| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.39 LSB | tt, 48 kOhm | schematic, extracted core |
+| Trimmed output error, nominal devices (error_pct) | at most 7% | 1.09% | fast, 48 kOhm | schematic, extracted core |
+| Half a step plus copy error (bound_pct, own row) | at most 7% | 2.91% | fast, 72 kOhm | schematic, extracted core |
+| Largest output before READY, of its final value (early_peak, own row) | at most 110% | 34.3% | fast, 72 kOhm | schematic, extracted core |
+| Comparator trip point, three sigma | within 42 mV (stretch) | 4.64, 4.56 and 4.74 mV | tt, slow, fast | schematic, extracted comparator core |
+| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow | schematic, extracted comparator core |
+| Sink to copy ratio, three sigma | within 7% (stretch) | -3.24%, -3.45% and -2.98% | tt, slow, fast | schematic, extracted trim array, ref legs and bank mirror |
+| Source to copy ratio, three sigma | within 7% (stretch) | -1.77%, 1.94% and -1.74% | tt, slow, fast | schematic, extracted trim array, ref legs and bank mirror |
+| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 121.0 | slow | schematic, extracted trim array, ref legs and bank mirror |
+| Accuracy goal, trimmed error plus mismatch | at most 7% | 5.34% | all corners | schematic, extracted core |
+| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 7.16%, missed, in pending | all corners | schematic, extracted core |
+| Calibration time from the ramp crossing 1.08 V | at most 60 us | 23.5 us | tt and slow | schematic, extracted core |
+| Wake settling to 2%, code held | at most 10 us | 5.32 us | fast | schematic, extracted core |
+| Wake overshoot, largest output over its final value (own row) | at most 10% | 4.51% | slow | schematic, extracted core |
+| Analog supply current asleep | at most 200 nA | 111 nA | fast | schematic, extracted core |
+| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.03%/V | fast | schematic, extracted core |
+| Analog supply current less the outputs | at most 80 uA | 51.1 uA | tt, 60 kOhm | schematic, extracted core |
+| Reference start-up to 2% | at most 20 us | 11.7 us | tt | extracted ref legs, trim array and bank mirror |
+| Reference current at the end of the start-up run (own row) | at least 1 uA | 1.68 uA | slow | extracted ref legs, trim array and bank mirror |
+| Start-up injection once running | at most 1% | 0.022% | fast | extracted ref legs, trim array and bank mirror |
+| Reference loop gain | at most 0.8 | 0.48 | fast | extracted ref legs |
+| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 4.70 us | fast | extracted ref legs, schematic POR |
+| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.24 us to 7.19 us | fast to slow | extracted ref legs, schematic POR |
+| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners | schematic, extracted trim array, ref legs and bank mirror |
+| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm | schematic, extracted trim array, ref legs and bank mirror |
+| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 219, 216 and 197 ns | tt, slow, fast | extracted trim array, other blocks schematic |
+| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.117 step | tt | extracted trim array, other blocks schematic |
+| Reference start-up, drawn legs (legs_startup) | at most 20 us | 11.62, 11.48 and 11.07 us | tt, slow, fast | extracted ref legs, other blocks schematic |
+| DAC settling, drawn mirror (mirror_settle) | at most 350 ns | 231.9, 227.6 and 207.3 ns | tt, slow, fast | extracted bank mirror, other blocks schematic |
+| Comparator trip point, drawn core, nominal devices (core_trip) | within 0.5 mV | -0.015, +0.063 and -0.034 mV | tt, slow, fast | extracted comparator core, other blocks schematic |
+| Wide-metal spacing violations, own script (own row) | 0 | 0 | four drawn leaves and routed SAR | drawn and routed layout |
+| LU.b violations, own script (own row) | 0 | 0 | four drawn leaves and routed SAR | drawn and routed layout |
+| Model against transistors, final codes (model_code) | at most 1 LSB | 1 LSB | slow, 48 and 60 kOhm | model, schematic, extracted core |
 | Logic bench failures (logic_failures) | 0 | 0 | 42851 checks (logic_checks) | RTL |
 | Unknown output bits after reset (reset_unknowns) | 0 | 0 | 352 cases | RTL |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | slow and fast | routed layout |
 | Worst slack (flow_slack) | at least 0 | 0.104 ns | hold, fast | routed layout |
-| Untrimmed error at code 54 | none | -41% to +121% | slow to fast | schematic, extracted array |
-| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners | schematic, extracted array |
-| Trimmed output drift after calibration | none | 0.51 to 0.91 %/K | fast to slow | schematic, extracted array |
-| ISNK0 noise, 1 Hz to 100 kHz, .noise estimate | none | 3.81 nA rms (384 ppm) | slow, 60 kOhm | schematic, extracted array |
+| Untrimmed error at code 54 | none | -41% to +120% | slow to fast | schematic, extracted trim array, ref legs and bank mirror |
+| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners | schematic, extracted trim array, ref legs and bank mirror |
+| Trimmed output drift after calibration | none | 0.53 to 0.91 %/K | fast to slow | schematic, extracted trim array, ref legs and bank mirror |
+| ISNK0 noise, 1 Hz to 100 kHz, .noise estimate | none | 3.81 nA rms (384 ppm) | slow, 60 kOhm | schematic, extracted array, commit e1dc5f8, not rerun |
 
-The trim array has zero DRC errors in the kit's KLayout decks and matches its schematic in LVS (225 devices, 11 ports), with 566 fF of extracted wiring. The extracted array moves the figures very little, because its drains feed the low-impedance cascode sources of the switches: with the schematic array the DAC settles in 237.7, 246.2 and 210.9 ns (against 237.6, 246.1 and 210.9 ns extracted), and the typical calibration at 60 kOhm reads loop_error_lsb 0.0176 against 0.0184.
+The drawn leaves pass the kit's KLayout DRC with zero errors and match their schematics in LVS, each in its own configuration. The following table gives their areas and extracted wiring, and their rows on the extracted netlist against the schematic in the same bench (`signoff sim signoff/LEAF.toml BENCH --schematic` on the same commit).
 
-The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pct 0.28%, and READY rises 28.5 us after the start of the ramp. The following table gives I0 and the code that each corner and RBIAS needs, from the untrimmed bench of the same run.
+| Leaf | Area | LVS | Wiring | Row | Extracted | Schematic |
+|---|---|---|---|---|---|---|
+| trim_array | 9287 um2 | 225 devices, 11 ports | 566 fF | array_settle | 219.4, 215.9, 197.1 ns | 219.4, 215.9, 197.1 ns |
+| ref_legs | 7401 um2 | 9 devices, 8 ports | 425 fF | legs_startup | 11.62, 11.48, 11.07 us | 11.64, 11.50, 11.10 us |
+| bank_mirror | 13156 um2 | 20 devices, 31 ports | 884 fF | mirror_settle | 231.9, 227.6, 207.3 ns | 219.4, 215.9, 197.1 ns |
+| comparator_core | 493 um2 | 13 devices, 7 ports | 37 fF | core_trip | -0.015, +0.063, -0.034 mV | -0.044, +0.024, -0.024 mV |
+
+The mismatch rows on the schematic (`signoff sim signoff/selbias.toml copy_ratio --schematic` and `comp_trip --schematic` on commit 88d971e, which differs from bc37bfc only in the comparator deck's time step) read as follows: comparator sigma 1.84 mV at tt and 1.97 mV at fast against 1.51 mV and 1.52 mV extracted, with slow not measured because two of its samples stopped on a time step too small before the deck's 2 ns step; sink to copy ratio -2.93% at slow against -3.45% extracted, source 1.93% against 1.94%, and the code needed at 48 kOhm 122.1 against 121.0. Each is an estimate from 20 samples, and the extracted leaves draw their mismatch finger by finger.
+
+The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pct 0.32%, and READY rises 32.5 us after the start of the ramp. Every output is held off while READY is low, and after a wake until the bias has settled, so the largest output before READY is a glitch of a few nanoseconds at a clock edge of the search, and the wake overshoot is at most 4.51%, against 8.5 times the final value before the hold and the new start-up. The following table gives I0 and the code that each corner and RBIAS needs, from the untrimmed bench of the same run.
 
 | Corner | I0 at code 64 | 48 kOhm | 60 kOhm | 72 kOhm |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 12.02 uA | 66.55 | 53.24 | 44.36 |
-| slow, -20 C, 1.08 V | 6.95 uA | 115.11 | 92.09 | 76.74 |
-| fast, 85 C, 1.32 V | 26.14 uA | 30.61 | 24.48 | 20.40 |
+| tt, 27 C, 1.2 V | 12.02 uA | 66.57 | 53.26 | 44.38 |
+| slow, -20 C, 1.08 V | 6.95 uA | 115.12 | 92.10 | 76.75 |
+| fast, 85 C, 1.32 V | 26.04 uA | 30.72 | 24.58 | 20.48 |
 
-The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) were run once with `make crossings`, and doc/crossings.rst records the results. Every block works there, but the POR releases 2.47 us after the reference starts when hot, against its own 3 us row. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The flow's DRC count runs the kit's KLayout deck without its density rules, which the chip's fill must meet. With them on, the routed SAR alone has 15 errors, one for each density and fill rule and no other. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on the same commit, outside the sign-off run, because no row uses it.
+The spread of I0 from slow to fast is 3.7, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) are a configuration of their own in CI, and doc/crossings.rst records the first sweep. The POR releases 2.75 us after the reference starts when hot, against its own 3 us row, which is recorded as out of reach after three attempts. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The flow's DRC count runs the kit's KLayout deck without its density rules, which the chip's fill must meet. With them on, the routed SAR alone has 15 errors, one for each density and fill rule and no other. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on commit e1dc5f8, outside the sign-off run, because no row uses it, and was not run again after the split.
 
-The datasheet is doc/datasheet.rst. `make plots` makes its curves (doc/calibration.png, trim_error.png, wake.png, supply.png and trim_array.png) from a finished sign-off run.
+The datasheet is doc/datasheet.rst. `make plots` makes its curves (doc/calibration.png, trim_error.png, wake.png and supply.png) from a finished sign-off run, and the pictures of the drawn leaves (doc/trim_array.png, ref_legs.png, bank_mirror.png and comparator_core.png) from build/gds.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -128,7 +143,7 @@ The following table gives the other targets.
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 19 minutes 5 seconds (1144 s from its own clock), in a fresh clone of commit 1322bf9 with an empty HOME. The worst value of every row in that run equals the figure in the table above at the table's precision; the noise row is not part of CI, and the wake settling times differ from those of the run of commit e1dc5f8 by at most 0.06 ns. An earlier run of commit 9f2b783 took 30 minutes 11 seconds, which led to the shorter wake run (Design failures, note 26).
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 33 minutes 55 seconds on a fresh clone of commit bc37bfc with an empty HOME, over the 25-minute budget, with other simulations of the session on the machine for about a third of it. The whole-circuit benches are the longest runs, and with the drawn leaves extracted they take about 1.8 times as long as with their schematics (Design failures, note 33). The last run before the split, of commit 1322bf9, took 19 minutes 5 seconds.
 
 ## 4 Sign-off
 
