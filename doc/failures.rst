@@ -425,8 +425,9 @@ to 2 ns, which made a sample about a quarter slower (90 s against 72 s).
 33. CI over its time budget with the extracted core
 ---------------------------------------------------
 
-CI on a fresh clone of commit bc37bfc took 33 min 55 s, against 19 min 5 s
-before the split and the 25-minute budget. One power-up run at tt with
+CI on a fresh clone of commit bc37bfc took 33 min 55 s, with other runs on
+the machine for part of it, and on commit 3cd527b 28 min 36 s, against
+19 min 5 s before the split and the 25-minute budget. One power-up run at tt with
 60 kOhm, started side by side under the same load, took 187 s on the design
 before the split, 201 s on the split schematics and 356 s with the four
 drawn leaves extracted. The extracted leaves hold every finger and every

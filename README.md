@@ -17,7 +17,7 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit bc37bfc (`.ci/run` on a fresh clone, whose `make test` runs pytest and then `signoff run` on every configuration in signoff/). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts and every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "extracted core" where the bench holds all four drawn leaves, or the extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of the CI run of commit bc37bfc, which the run of commit 3cd527b repeated exactly (`.ci/run` on a fresh clone, whose `make test` runs pytest and then `signoff run` on every configuration in signoff/). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts and every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "extracted core" where the bench holds all four drawn leaves, or the extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -143,7 +143,7 @@ The following table gives the other targets.
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 33 minutes 55 seconds on a fresh clone of commit bc37bfc with an empty HOME, over the 25-minute budget, with other simulations of the session on the machine for about a third of it. The whole-circuit benches are the longest runs, and with the drawn leaves extracted they take about 1.8 times as long as with their schematics (Design failures, note 33). The last run before the split, of commit 1322bf9, took 19 minutes 5 seconds.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 28 minutes 36 seconds (1716 s from its own clock) on a fresh clone of commit 3cd527b with an empty HOME, over the 25-minute budget, and the run of commit bc37bfc, with other simulations of the session on the machine for part of it, took 33 minutes 55 seconds. Both runs gave the same figures. The whole-circuit benches are the longest runs, and with the drawn leaves extracted they take about 1.8 times as long as with their schematics (Design failures, note 33). The last run before the split, of commit 1322bf9, took 19 minutes 5 seconds.
 
 ## 4 Sign-off
 
