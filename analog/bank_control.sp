@@ -22,13 +22,13 @@ XWT_E    tnode   PDB     tdis    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17
 XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, about 1.8 us to the trip point at 10 uA
 XWI1_N   tdone   tnode   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long devices against crowbar current on the slow edge
 XWI1_P   tdone   tnode   VDDA    VDDA sg13_lv_pmos w=0.3u   l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWI2_N   tbusy   tdone   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWI2_N   tbusy   tdone   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter, drives the NOR alone
 XWI2_P   tbusy   tdone   VDDA    VDDA sg13_lv_pmos w=0.6u   l=0.2u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Hold gate, NOR of HOLD and the timer
 * SPICE names are not case-sensitive, so the internal hold nets are named held
 * to keep them apart from the port HOLD.
-XHN_A    held_n  HOLD    VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XHN_A    held_n  HOLD    VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum NOR pull-downs, in parallel
 XHN_B    held_n  tbusy   VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XHP_A    hser    HOLD    VDDA    VDDA sg13_lv_pmos w=2u     l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two in series, twice the inverter's width
 XHP_B    held_n  tbusy   hser    VDDA sg13_lv_pmos w=2u     l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,7 +80,7 @@ XPD_GN   IMASTER PD      VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34
 XPD_GS   VGN     PD      VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPD_CN   VBNC    PD      VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPD_GP   VGP     PDB     VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD_GPS  VGPS    PDB     VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPD_GPS  VGPS    PDB     VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; source gates off in sleep, with the clamp of the hold
 XPD_CP   VBPC    PDB     VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPD_TP   vgt     PDB     VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
