@@ -117,6 +117,23 @@ layout: $(VENV_STAMP)
 	for leaf in $(LAYOUTS); do python3 layout/$$leaf.py || exit 1; done
 
 # ------------------------------------------------------------------------------
+# Merged extraction of the drawn leaves
+# ------------------------------------------------------------------------------
+# signoff extract writes Magic's netlist of each leaf to build/extracted, with
+# every finger and dummy a device of its own. The whole-circuit benches of
+# selbias and crossings simulate build/merged instead, where exactly parallel
+# fingers are one device and shorted dummies are dropped. Each leaf is
+# extracted through its own configuration, because selbias.toml already names
+# the merged netlists that this rule writes.
+
+.PHONY: merged
+merged: layout
+	for leaf in $(LAYOUTS); do \
+	    signoff extract signoff/$$leaf.toml $$leaf || exit 1; \
+	    python3 layout/merge_fingers.py build/extracted/$$leaf.spice build/merged/$$leaf.spice || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
 # Routed SAR logic
 # ------------------------------------------------------------------------------
 # The kit's OpenROAD flow under $(FLOW_HOME), on two threads. The rule bench
@@ -143,10 +160,10 @@ $(FLOW_GDS): logic/sar.sv $(wildcard flow/*) $(VENV_STAMP)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: powerup test
-powerup: $(VENV_STAMP) cosim layout
+powerup: $(VENV_STAMP) cosim merged
 	signoff sim signoff/selbias.toml powerup --corner tt --at rbias=60e3
 
-test: $(VENV_STAMP) cosim model layout $(FLOW_GDS)
+test: $(VENV_STAMP) cosim model merged $(FLOW_GDS)
 	mkdir -p build/logs
 	status=0; jobs=""; \
 	python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & jobs="$$!"; \

@@ -7,8 +7,8 @@ selbias model chip: whole transistor circuit, calibration against RBIAS
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* As in the power-up bench, cut short after READY, which comes before 30 us at
-* every corner.
+* As in the power-up bench. Only the final code is read, so the run stops
+* 4.5 us after READY at the slowest corner (33.5 us).
 
 .param tramp = 10u
 VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
@@ -16,6 +16,10 @@ VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
 VSLEEP sleep_src 0 0
 
 .include $ROOT/benches/selbias_tb.inc
+
+* KLU solves the whole circuit with the same results in less time. It is set
+* in the deck and not in the sign-off's options, because it breaks .noise.
+.option klu
 
 * ------------------------------------------------------------------------------
 * Control
@@ -25,7 +29,7 @@ VSLEEP sleep_src 0 0
 set num_threads=1
 save v(rbias) v(vref) v(l_ready) v(l_halfen) v(l_calen)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
-tran 10n 40u 0 20n uic
+tran 10n 38u 0 20n uic
 write model_chip.raw
 .endc
 

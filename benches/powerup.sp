@@ -19,16 +19,24 @@ VSLEEP sleep_src 0 0
 
 .include $ROOT/benches/selbias_tb.inc
 
+* KLU solves the whole circuit with the same results in less time. It is set
+* in the deck and not in the sign-off's options, because it breaks .noise.
+.option klu
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+
+* The post script reads the outputs up to 20 us after READY, which rises by
+* 33.5 us at every corner. The run stops 4.5 us later, so that three more
+* calibration cycles still fit.
 
 .control
 set num_threads=1
 save v(rbias) v(vref) v(vdda) i(vdda) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
 +    v(l_ready) v(l_halfen) v(l_calen) v(l_rstn) v(l_pd)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
-tran 10n 70u 0 20n uic
+tran 10n 58u 0 20n uic
 write powerup.raw
 .endc
 
