@@ -17,7 +17,7 @@
 * starts only once the restarted reference and DAC deliver IMASTER, so the
 * outputs join their lines after the bias has settled and rise from below.
 XWT_P    tnode   PDB     VDDA    VDDA sg13_lv_pmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge in sleep
-XWT_N    tdis    IMASTER VSS     VSS  sg13_lv_nmos w=2.48u  l=8.5u  ng=1 as=0.843p ad=0.843p ps=5.64u pd=5.64u ; unit / 16, 0.6 uA at 10 uA
+XWT_N    tdis    IMASTER VSS     VSS  sg13_lv_nmos w=2.68u  l=8.5u  ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u ; 0.6 uA at 10 uA, 8% wider against the smaller input unit
 XWT_E    tnode   PDB     tdis    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; second off device in sleep
 XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, about 1.8 us to the trip point at 10 uA
 XWI1_N   tdone   tnode   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long devices against crowbar current on the slow edge
@@ -66,11 +66,11 @@ XSW_H    ICAL    HALFEN  nh      VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34
 * Both diodes are fed from uncascoded quarter-unit taps of the master, so
 * their bias tracks the trimmed current at every corner and code.
 XNT_P    pt1     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
-XNT_PC   VBPC    IMASTER pt1     VSS  sg13_lv_nmos w=9.9u   l=8.5u ng=1 as=3.37p ad=3.37p ps=20.5u pd=20.5u ; quarter unit
+XNT_PC   VBPC    IMASTER pt1     VSS  sg13_lv_nmos w=10.6u  l=8.5u ng=1 as=3.6p  ad=3.6p  ps=21.9u pd=21.9u ; quarter tap, 7% wider against the smaller input unit
 XPB_D    VBPC    VBPC    VDDA    VDDA sg13_lv_pmos w=6u     l=10u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; gm/ID 6.5, unit VSD near 0.2 V
 
 XNT_G    pt2     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
-XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=9.9u   l=8.5u ng=1 as=3.37p ad=3.37p ps=20.5u pd=20.5u ; quarter unit
+XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=10.6u  l=8.5u ng=1 as=3.6p  ad=3.6p  ps=21.9u pd=21.9u ; quarter tap, 7% wider against the smaller input unit
 XPT_D    vgt     vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u   ; quarter PMOS unit
 XPT_M    VBNC    vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u
 XNB_D    VBNC    VBNC    VSS     VSS  sg13_lv_nmos w=2.4u   l=10u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; wider for less unit VDS at fast, about 0.15 V at slow and 0.22 V at fast

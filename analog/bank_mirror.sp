@@ -9,28 +9,30 @@
 * Every unit gate and every output cascode gate has its own port, so the
 * switches, holds and enables around the mirror need no new drawing.
 
-* NMOS unit 39.6u/8.5u, gm/ID 14 at 10 uA, in saturation at 0.35 V at slow
+* NMOS sink and copy unit 52.8u/11.33u, gm/ID 14 at 10 uA, 1.8 times the area
+* of the former 39.6u/8.5u unit at the same W/L
+* NMOS input unit 27u/6.5u, two wide fingers, a quarter of the copy's area
 * NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
 * PMOS unit 30.8u/2.83u, gm/ID 12 at 10 uA, twice the first unit's area
 * PMOS cascode 24u/1u, gm/ID 16
 
 * NMOS input branch
 XNC_IN   DIN     CN      nin     VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u 
-XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u ; W/L 4.15, carries the copy's current at its VGS
 
 * NMOS copy into the PMOS input branch
 XNC_CP   DCP     CN      ncp     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
-XNU_CP   ncp     GNCP    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_CP   ncp     GNCP    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 
 * NMOS sinks
 XNC_S0   ISNK0   CNS0    ns0     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
-XNU_S0   ns0     GNS0    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_S0   ns0     GNS0    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 XNC_S1   ISNK1   CNS1    ns1     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
-XNU_S1   ns1     GNS1    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_S1   ns1     GNS1    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 XNC_S2   ISNK2   CNS2    ns2     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
-XNU_S2   ns2     GNS2    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_S2   ns2     GNS2    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 XNC_S3   ISNK3   CNS3    ns3     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
-XNU_S3   ns3     GNS3    VSS     VSS  sg13_lv_nmos w=39.6u  l=8.5u ng=6 as=9.5p  ad=7.52p ps=55.7u pd=41.9u
+XNU_S3   ns3     GNS3    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 
 * PMOS input branch
 XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u

@@ -63,16 +63,22 @@ CASCODE_GAP = 1.2
 WELL_OVER   = 0.5         # NWell past the well tie ring
 WELL_SPACE  = 1.0         # NWell to the substrate ties
 
+# The lower unit row is listed from left to right. The upper row is the lower
+# one turned about the array's centre, so every unit's centroid is that
+# centre, and the finger widths along a row must read the same both ways. A
+# unit's gate line and drain track follow its place in the units list.
+
 NMOS = {
     "name":       "n",
     "pmos":       False,
-    "unit":       (6.6, 8.5),
-    "line_pitch": 1.0,
-    # unit and its gate line, from the lowest line up
-    "units":      [("IN", "GNIN"), ("CP", "GNCP"), ("S0", "GNS0"), ("S1", "GNS1"), ("S2", "GNS2"), ("S3", "GNS3")],
-    # Outer pairs from the edge inwards, then the middle singles from left to right
-    "pairs":      ["S2", "S0", "IN", "CP", "S1", "S3"],
-    "singles":    ["S3", "S1", "CP", "IN", "S0", "S2"],
+    "dummy":      (6.6, 11.33),
+    "line_pitch": 0.8,
+    # unit, gate, finger width, length
+    "units":      [("IN", "GNIN", 13.5, 6.5), ("CP", "GNCP", 6.6, 11.33),
+                   ("S0", "GNS0", 6.6, 11.33), ("S1", "GNS1", 6.6, 11.33),
+                   ("S2", "GNS2", 6.6, 11.33), ("S3", "GNS3", 6.6, 11.33)],
+    "lower":      ["S2", "S0", "CP", "S1", "S3", "S3", "S1", "CP", "S0", "S2", "IN",
+                   "S1", "S3", "S2", "CP", "S0", "S0", "CP", "S2", "S3", "S1"],
     # unit, width, length, fingers, gate, drain, side, order from the channel
     "cascodes":   [("IN",  5.08,  1.0, 2, "CN",    "DIN",   "up",   0),
                    ("CP",  10.16, 2.0, 2, "CN",    "DCP",   "up",   1),
@@ -85,11 +91,11 @@ NMOS = {
 PMOS = {
     "name":       "p",
     "pmos":       True,
-    "unit":       (5.13, 2.83),
+    "dummy":      (5.13, 2.83),
     "line_pitch": 0.5,
-    "units":      [("IN", "GPIN"), ("S0", "GPS0"), ("S1", "GPS1"), ("CAL", "GPCAL")],
-    "pairs":      ["S1", "IN", "CAL", "S0"],
-    "singles":    ["S0", "CAL", "IN", "S1"],
+    "units":      [("IN", "GPIN", 5.13, 2.83), ("S0", "GPS0", 5.13, 2.83),
+                   ("S1", "GPS1", 5.13, 2.83), ("CAL", "GPCAL", 5.13, 2.83)],
+    "lower":      ["S1", "IN", "CAL", "S0", "S0", "CAL", "IN", "S1", "S1", "IN", "CAL", "S0"],
     "cascodes":   [("IN",  6.0,   1.0, 4, "CP",    "DPIN",  "up",   0),
                    ("S0",  6.0,   1.0, 4, "CPS0",  "ISRC0", "up",   1),
                    ("S1",  6.0,   1.0, 4, "CPS1",  "ISRC1", "down", 0),
@@ -200,48 +206,66 @@ def tie_dummy(top, x, row, width, tie_drain):
 # ------------------------------------------------------------------------------
 # Assignment of fingers to units
 # ------------------------------------------------------------------------------
-# The lower row takes mirrored pairs at its ends and one finger of every unit
-# in its middle. The upper row is the lower one turned about the centre, so
-# that every unit's centroid is the array's centre.
+
+def finger_size(spec, unit):
+    return next((width, length) for name, _, width, length in spec["units"] if name == unit)
+
 
 def assignment(spec):
-    pairs, singles = spec["pairs"], spec["singles"]
-    lower = pairs + singles + pairs[::-1]
+    lower = spec["lower"]
     upper = lower[::-1]
-    for unit, _ in spec["units"]:
-        places = [(column - (len(lower) - 1) / 2, -0.5) for column, name in enumerate(lower) if name == unit]
-        places += [(column - (len(upper) - 1) / 2, 0.5) for column, name in enumerate(upper) if name == unit]
-        assert len(places) == 6 and sum(x for x, _ in places) == 0, f"unit {unit} is off the centre"
+    widths = [finger_size(spec, unit)[0] for unit in lower]
+    assert widths == widths[::-1], "the finger widths of a row are not symmetric"
+    centre = (len(lower) - 1) / 2
+    for unit, *_ in spec["units"]:
+        places = [column - centre for column, name in enumerate(lower) if name == unit]
+        places += [column - centre for column, name in enumerate(upper) if name == unit]
+        assert places and sum(places) == 0, f"unit {unit} is off the centre"
     return lower, upper
+
+
+def cell_for(library, spec, width, length):
+    name = f"{spec['name']}_finger_{width:g}_{length:g}".replace(".", "p")
+    cell = next((c for c in library.cells if c.name == name), None)
+    if cell is None:
+        cell = finger_cell(name, width, length)
+        library.add(cell)
+    return cell
 
 
 # ------------------------------------------------------------------------------
 # Unit array with its cascodes
 # ------------------------------------------------------------------------------
 # From the bottom: dummy row, tie strap, unit row, drain channel, unit row,
-# tie strap, dummy row. The gate lines leave on the left, the drain tracks
-# on the right to the cascodes, which stand in a column. The cascodes
-# nearest the channel take the risers nearest the column, so no riser
-# crosses another cascode's source strap.
+# tie strap, dummy row. Every finger's source lies on its tie strap, so a
+# shorter unit leaves a gap towards the channel, and the gate lines run low
+# enough to pass under its drain stub. The gate lines leave on the left, the
+# drain tracks on the right to the cascodes, which stand in a column. The
+# cascodes nearest the channel take the risers nearest the column, so no
+# riser crosses another cascode's source strap.
 
 def draw_array(library, top, spec, x0, y0):
     pmos = spec["pmos"]
-    width, length = spec["unit"]
-    pitch = width + SPACE_X
-    unit_cell = finger_cell(f"{spec['name']}_unit", width, length)
-    library.add(unit_cell)
+    dummy_width, length = spec["dummy"]
     lower, upper = assignment(spec)
-    columns = len(lower) + 2
-    gates = dict(spec["units"])
+    row_units = [None] + lower + [None]
+    widths = [dummy_width] + [finger_size(spec, unit)[0] for unit in lower] + [dummy_width]
+    columns = len(row_units)
+    gates = {unit: gate for unit, gate, *_ in spec["units"]}
     line_count = len(spec["units"])
+    shortest = min(unit_length for *_, unit_length in spec["units"])
+    assert max(unit_length for *_, unit_length in spec["units"]) == length, "no unit fills the row"
 
-    # Gate lines over the gates, at the same local height in both rows
-    lines = {unit: length / 2 + (index - (line_count - 1) / 2) * spec["line_pitch"]
-             for index, (unit, _) in enumerate(spec["units"])}
-    risers = {unit: x0 + MARGIN + TRACK_WIDTH / 2 + index * PITCH for index, (unit, _) in enumerate(spec["units"])}
+    # Gate lines within the shortest gate, at the same local height in both rows
+    lines = {unit: shortest / 2 + (index - (line_count - 1) / 2) * spec["line_pitch"]
+             for index, (unit, *_) in enumerate(spec["units"])}
+    assert min(lines.values()) > 0.45 and max(lines.values()) < shortest - 0.45, "too many gate lines"
+    risers = {unit: x0 + MARGIN + TRACK_WIDTH / 2 + index * PITCH for index, (unit, *_) in enumerate(spec["units"])}
     array_x = x0 + MARGIN + line_count * PITCH + RISER_GAP + ENDCAP
-    column_x = [array_x + column * pitch for column in range(columns)]
-    array_end = column_x[-1] + width + HEAD
+    column_x = [array_x]
+    for width in widths[:-1]:
+        column_x.append(column_x[-1] + width + SPACE_X)
+    array_end = column_x[-1] + widths[-1] + HEAD
 
     # Rows
     rows = [Row(y0 + MARGIN + DIFFUSION, False, length)]
@@ -253,16 +277,18 @@ def draw_array(library, top, spec, x0, y0):
     rows.append(Row(rows[2].origin + length + 2 * DIFFUSION + STRAP_GAP, True, length))
     y1 = rows[3].origin + DIFFUSION + MARGIN
 
-    # Fingers
+    # Fingers, dummies at the full row length
     for index, row in enumerate(rows):
         for column, x in enumerate(column_x):
-            place(top, unit_cell, x, row)
             unit = None
             if index in (1, 2) and 0 < column < columns - 1:
                 unit = (lower if index == 1 else upper)[column - 1]
             if unit is None:
-                tie_dummy(top, x, row, width, tie_drain=index in (1, 2))
+                place(top, cell_for(library, spec, widths[column], length), x, row)
+                tie_dummy(top, x, row, widths[column], tie_drain=index in (1, 2))
                 continue
+            width, unit_length = finger_size(spec, unit)
+            place(top, cell_for(library, spec, width, unit_length), x, row)
             cut(top, CONT, x + width + GATE_CUT, row.y(lines[unit]), CUT)
 
     # Drain tracks, lower half to the cascodes below and upper half above
@@ -273,11 +299,12 @@ def draw_array(library, top, spec, x0, y0):
     for index, row in ((1, rows[1]), (2, rows[2])):
         for column in range(1, columns - 1):
             unit = (lower if index == 1 else upper)[column - 1]
+            width, unit_length = finger_size(spec, unit)
             stub = (0.45, 0.75) if index == 1 else (width - 0.75, width - 0.45)
             x = column_x[column]
             y = tracks_y[track_of[unit]]
             top_y = y + 0.15 if index == 1 else y - 0.15
-            box(top, METAL1, x + stub[0], row.y(length + PAD_Y), x + stub[1], top_y)
+            box(top, METAL1, x + stub[0], row.y(unit_length + PAD_Y), x + stub[1], top_y)
             via1(top, x + sum(stub) / 2, y)
 
     # Gate lines and risers
@@ -285,7 +312,7 @@ def draw_array(library, top, spec, x0, y0):
         x = risers[unit]
         for row in (rows[1], rows[2]):
             y = row.y(lines[unit])
-            box(top, METAL1, x - 0.15, y - LINE_WIDTH / 2, column_x[-2] + width + HEAD + 0.05, y + LINE_WIDTH / 2)
+            box(top, METAL1, x - 0.15, y - LINE_WIDTH / 2, column_x[-2] + widths[-2] + HEAD + 0.05, y + LINE_WIDTH / 2)
             via1(top, x, y)
         low, high = rows[1].y(lines[unit]), rows[2].y(lines[unit])
         box(top, METAL2, x - TRACK_WIDTH / 2, low - 0.15, x + TRACK_WIDTH / 2, high + 0.15)
@@ -325,11 +352,7 @@ def draw_array(library, top, spec, x0, y0):
             origin = below - cascode_length
             below -= cascode_length + 2 * DIFFUSION + CASCODE_GAP
         row = Row(origin, False, cascode_length)
-        name = f"{spec['name']}_cascode_{cascode_width:g}_{cascode_length:g}".replace(".", "p")
-        cell = next((c for c in library.cells if c.name == name), None)
-        if cell is None:
-            cell = finger_cell(name, cascode_width, cascode_length)
-            library.add(cell)
+        cell = cell_for(library, spec, cascode_width, cascode_length)
         left, right = pad_span(cascode_width)
         for finger in range(fingers):
             x = cascode_x + finger * (cascode_width + SPACE_X)
