@@ -10,15 +10,19 @@
 * switches, holds and enables around the mirror need no new drawing.
 
 * NMOS sink and copy unit 52.8u/11.33u, gm/ID 14 at 10 uA, 1.8 times the area
-* of the former 39.6u/8.5u unit at the same W/L
-* NMOS input unit 27u/6.5u, two wide fingers, a quarter of the copy's area
+* of the former 39.6u/8.5u unit at the same W/L, for the sink to copy ratio
+* NMOS input unit 27u/6.5u, 0.29 of the copy's area, so IMASTER keeps its load
 * NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
 * PMOS unit 30.8u/2.83u, gm/ID 12 at 10 uA, twice the first unit's area
 * PMOS cascode 24u/1u, gm/ID 16
 
 * NMOS input branch
 XNC_IN   DIN     CN      nin     VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u 
-XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u ; W/L 4.15, carries the copy's current at its VGS
+* The kit's model gives a long, narrow finger more current per square than a
+* short, wide one, so the input unit has W/L 4.15 against the copy's 4.66 to
+* reach the copy's VGS at the same current. Two wide fingers keep that ratio
+* within 2.5% over the corners, where narrow ones drift by about 9%.
+XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u
 
 * NMOS copy into the PMOS input branch
 XNC_CP   DCP     CN      ncp     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
