@@ -63,14 +63,14 @@ XNH_M    nh      HALF    VSS     VSS  sg13_lv_nmos w=1u     l=10u ng=1 as=0.34p 
 XSW_H    ICAL    HALFEN  nh      VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cascode bias
-* Both diodes are fed from uncascoded quarter-unit taps of the master, so
-* their bias tracks the trimmed current at every corner and code.
+* Both diodes are fed from uncascoded taps of the master, each near a quarter
+* of it, so their bias tracks the trimmed current at every corner and code.
 XNT_P    pt1     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
-XNT_PC   VBPC    IMASTER pt1     VSS  sg13_lv_nmos w=10.6u  l=8.5u ng=1 as=3.6p  ad=3.6p  ps=21.9u pd=21.9u ; quarter tap, 7% wider against the smaller input unit
+XNT_PC   VBPC    IMASTER pt1     VSS  sg13_lv_nmos w=9.2u   l=6.5u ng=1 as=3.13p ad=3.13p ps=19.1u pd=19.1u ; 0.29 of IMASTER, at the input unit's length for less load
 XPB_D    VBPC    VBPC    VDDA    VDDA sg13_lv_pmos w=6u     l=10u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; gm/ID 6.5, unit VSD near 0.2 V
 
 XNT_G    pt2     PDB     VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second off device in sleep, short for low leakage
-XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=10.6u  l=8.5u ng=1 as=3.6p  ad=3.6p  ps=21.9u pd=21.9u ; quarter tap, 7% wider against the smaller input unit
+XNT_GC   vgt     IMASTER pt2     VSS  sg13_lv_nmos w=9.2u   l=6.5u ng=1 as=3.13p ad=3.13p ps=19.1u pd=19.1u ; 0.29 of IMASTER, at the input unit's length for less load
 XPT_D    vgt     vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u   ; quarter PMOS unit
 XPT_M    VBNC    vgt     VDDA    VDDA sg13_lv_pmos w=5.45u  l=2u ng=1 as=1.85p ad=1.85p ps=11.6u pd=11.6u
 XNB_D    VBNC    VBNC    VSS     VSS  sg13_lv_nmos w=2.4u   l=10u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; wider for less unit VDS at fast, about 0.15 V at slow and 0.22 V at fast
