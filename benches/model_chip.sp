@@ -17,10 +17,6 @@ VSLEEP sleep_src 0 0
 
 .include $ROOT/benches/selbias_tb.inc
 
-* KLU solves the whole circuit with the same results in less time. It is set
-* in the deck and not in the sign-off's options, because it breaks .noise.
-.option klu
-
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------

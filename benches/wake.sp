@@ -30,10 +30,6 @@ VSLEEP sleep_src 0 PWL(0 0 {tsleep} 0 {tsleep+5n} {vddd} {twake} {vddd} {twake+5
 * that the settling is judged on, lets it through.
 .option rshunt=1e12 abstol=1e-11
 
-* KLU solves the whole circuit with the same results in less time. It is set
-* in the deck and not in the sign-off's options, because it breaks .noise.
-.option klu
-
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
