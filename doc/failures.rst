@@ -433,6 +433,66 @@ before the split, 201 s on the split schematics and 356 s with the four
 drawn leaves extracted. The extracted leaves hold every finger and every
 dummy as a device of its own, so the bank mirror's 20 devices become 164 and
 the reference legs' 9 become 155. The whole-circuit benches are the longest runs of
-the sign-off, so the time grows with them. No fix is in this release. The
-benches' run lengths and the number of whole-circuit runs are the places to
-cut.
+the sign-off, so the time grows with them.
+
+The whole-circuit benches of selbias and crossings now simulate the drawn
+leaves with every group of exactly parallel fingers merged into one device
+and the shorted dummies dropped (``make merged``, layout/merge_fingers.py on
+the netlists of ``signoff extract``). The four leaves of commit 2be2861 fell
+from 565 devices to 51. On that commit, with KLU in both runs (note 37), a
+power-up at tt with 60 kOhm took 70 s against 212 s and ended on the same
+code with error_pct within 0.005 points, and a sleep run at fast read
+110.53 nA against 110.54 nA. The power-up deck stops at
+58 us instead of 70 us, and the model's calibrations at 38 us, because their
+figures are read by then.
+
+34. Input unit at the copies' W/L
+---------------------------------
+
+The NMOS sink and copy units grew from 39.6 um by 8.5 um to 52.8 um by
+11.33 um against the sink to copy ratio, and the input unit was to shrink at
+the same W/L so that IMASTER keeps its load. In the kit's model a long,
+narrow finger carries more current per square than a short, wide one, so an
+input unit of 6 um length at the copies' W/L made each copy carry 1.43, 1.59
+and 1.30 times the master current at tt, slow and fast, which would have
+moved every code by 30% to 40%. The gm/ID tables are drawn at 2 um width and
+do not show it. The input unit is now 27 um by 6.5 um in two wide fingers,
+sized in simulation to reach the copies' VGS at 10 uA, and a copy carries
+1.002, 1.024 and 0.995 times the master current.
+
+35. IMASTER load with the larger units
+--------------------------------------
+
+The first cut of the larger units kept the cascode-bias taps and the wake
+timer at 8.5 um length and widened them against the smaller input unit.
+IMASTER then carried about 15% more gate capacitance, and mirror_settle read
+276.5, 251.7 and 245.4 ns against 231.9, 227.6 and 207.3 ns. The taps now
+have the input unit's length (9.2 um by 6.5 um), and mirror_settle reads
+274.0, 237.2 and 216.4 ns. At tt it stays about 42 ns above its old value,
+partly because the input unit runs at a lower gm/ID.
+
+36. Comparator pair four times larger
+-------------------------------------
+
+An input pair of 24 um by 4 um (four times 12 um by 2 um) with 3.7 um by
+4 um kick devices lowered the comparator's three-sigma offset from 4.64,
+4.56 and 4.74 mV to 2.48, 2.24 and 3.17 mV at tt, slow and fast (20
+samples, extracted core). The gates then take about four times the kick at
+each clock edge, and the INN network and the pin decay it with different
+time constants (233 ns against 145 ns at slow), so on nominal devices the
+drawn core tripped at -0.04, +0.21 and -0.33 mV, and no kick width brought
+all three corners within 0.1 mV. The pair also adds about 0.2 pF to the
+calibration pin. With the larger bank units, pin_residual read 0.211 step
+at tt against its 0.2 limit (dac_step, extracted mirror), so the pair stays
+at 12 um by 2 um in this release. A larger pair needs kick devices that
+cancel both edges or an INN network whose time constant tracks the pin's.
+
+37. Wake run stalled with KLU at fast
+-------------------------------------
+
+With ``.option klu`` in the whole-circuit decks and the larger bank units,
+the wake run at fast made no progress after 19 minutes of processor time,
+where the same deck with ngspice's default solver ran in 89 s and read an
+overshoot of 0.00% and a settling time of 5.59 us. Before the bank change
+the KLU run at fast took 86 s. The decks are back on the default solver,
+which costs about a sixth of the whole-circuit run time.
