@@ -2,6 +2,7 @@
 # conftest.py : shared fixtures for the measurement tests
 # ==============================================================================
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,13 @@ CASES = ROOT / "tests" / "cases"
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def simulate(deck, folder, *options):

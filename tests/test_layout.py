@@ -2,16 +2,7 @@
 # test_layout.py : unit assignment of the drawn trim array
 # ==============================================================================
 
-import importlib.util
-
-from conftest import ROOT
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import load
 
 
 array = load("trim_array_layout", "layout/trim_array.py")

@@ -2,7 +2,6 @@
 # test_merge_fingers.py : known answers of the finger merge
 # ==============================================================================
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -11,17 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, load
 
 CASE = CASES / "merge_fingers.spice"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 merge_fingers = load("merge_fingers", "layout/merge_fingers.py")
 MERGED, COUNTS = merge_fingers.merge(CASE.read_text())
