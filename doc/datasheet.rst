@@ -27,12 +27,13 @@ Every device is sg13_lv of the IHP SG13G2 PDK. The supply range is 1.08 V to
 1.32 V and the temperature range -20 C to 85 C.
 
 Every figure in this datasheet names its source. Unless a section says
-otherwise, figures come from the sign-off run of ``signoff run
-signoff/selbias.toml`` of commit bc37bfc in CI (section 7.1), with the four
-drawn leaves (trim array, reference legs, bank mirror and comparator core) as
-the netlists extracted from their layouts and the other blocks as schematics
-("schematic, extracted core", or the extracted leaves that a bench holds), and
-with the logic co-simulated. Figures marked "model" come from the Verilog-A
+otherwise, figures come from the sign-off run ``signoff run
+signoff/selbias.toml`` of commit f4a113c, run on its own outside CI (section
+7.1), with the four drawn leaves (trim array, reference legs, bank mirror and
+comparator core) as the netlists extracted from their layouts with exactly
+parallel fingers merged, and the other blocks as schematics ("schematic,
+extracted core", or the extracted leaves that a bench holds), and with the
+logic co-simulated. Figures marked "model" come from the Verilog-A
 model of the loop.
 
 2 Pins
@@ -87,26 +88,26 @@ schematic, extracted trim array, ref legs and bank mirror).
 ======  =====  ====  =====  =====  ======  =====  =========
 Corner  RBIAS  Code  ISNK0  ISRC0  Error   Bound  Untrimmed
 ======  =====  ====  =====  =====  ======  =====  =========
-tt      48 k   66    12.39  12.41  -0.88%  1.04%  -18.8%
-tt      60 k   53    9.968  9.992  -0.32%  1.26%  +1.5%
-tt      72 k   44    8.290  8.314  -0.52%  1.48%  +21.9%
-slow    48 k   116   12.47  12.47  -0.27%  0.48%  -52.9%
-slow    60 k   93    10.03  10.03  +0.31%  0.63%  -41.1%
-slow    72 k   77    8.329  8.335  -0.05%  0.77%  -29.3%
-fast    48 k   30    12.36  12.40  -1.09%  2.14%  +76.3%
-fast    60 k   24    9.923  9.959  -0.77%  2.51%  +120.4%
-fast    72 k   20    8.294  8.326  -0.47%  2.91%  +164.5%
+tt      48 k   66    12.50  12.52  +0.17%  1.03%  -18.5%
+tt      60 k   53    9.990  10.01  +0.11%  1.24%  +1.8%
+tt      72 k   44    8.260  8.281  -0.89%  1.45%  +22.2%
+slow    48 k   113   12.55  12.55  +0.39%  0.49%  -51.8%
+slow    60 k   90    9.992  9.995  -0.08%  0.64%  -39.8%
+slow    72 k   75    8.333  8.338  +0.05%  0.78%  -27.7%
+fast    48 k   30    12.41  12.44  -0.76%  2.18%  +80.2%
+fast    60 k   24    9.882  9.915  -1.18%  2.50%  +125.3%
+fast    72 k   20    8.207  8.236  -1.51%  2.86%  +170.3%
 ======  =====  ====  =====  =====  ======  =====  =========
 
 Currents are in uA, and ISNK1 to ISNK3 equal ISNK0 and ISRC1 equals ISRC0 on
 nominal devices. The error is that of the output furthest from 0.6 V/RBIAS,
 with its sign. The specification allows at most 7% for the trimmed error and
-for the bound, and the largest figures are 1.09% (fast, 48 kOhm) and 2.91%
-(fast, 72 kOhm). The untrimmed column is the output at code 54 against the
-same target, so the trim reduces a spread of -52.9% to +164.5% to within
--1.09% to +0.31%. The search ends within 1 LSB of the pin's trip point at
-every corner and RBIAS (loop_error_lsb at most 0.39 LSB, at tt with 48 kOhm,
-and 0.0005 LSB at tt with 60 kOhm).
+for the bound, and the largest figures are 1.51% and 2.86% (fast, 72 kOhm).
+The untrimmed column is the output at code 54 against the same target, so the
+trim reduces a spread of -51.8% to +170.3% to within -1.51% to +0.39%. The
+search ends within 1 LSB of the pin's trip point at every corner and RBIAS
+(loop_error_lsb at most 0.48 LSB, at slow with 48 kOhm, and 0.10 LSB at tt
+with 60 kOhm).
 
 The trimmed error is the largest distance of the six outputs from
 0.6 V/RBIAS. The bound adds half a step at the final code to the largest
@@ -117,7 +118,7 @@ The following figure shows the untrimmed and the trimmed errors of the table.
 
 .. figure:: trim_error.png
 
-   Output error before and after calibration, sign-off run of commit bc37bfc,
+   Output error before and after calibration, sign-off run of commit f4a113c,
    benches untrimmed and powerup, schematic, extracted core.
 
 3.2 Mismatch
@@ -126,43 +127,49 @@ The following figure shows the untrimmed and the trimmed errors of the table.
 The following table gives the mismatch figures at each corner, each from 20
 fixed-seed samples (benches comp_trip and copy_ratio, schematic, extracted
 comparator core in comp_trip and extracted trim array, ref legs and bank
-mirror in copy_ratio).
+mirror in copy_ratio, each with its fingers merged).
 
 ===========================================  =================  =================  =================  ===============
 Figure                                       tt                 slow               fast               Limit
 ===========================================  =================  =================  =================  ===============
-Comparator trip offset, mean -3 to +3 sigma  -4.64 to +4.39 mV  -4.56 to +4.40 mV  -4.74 to +4.37 mV  42 mV (stretch)
-Sink to copy ratio, mean -3 to +3 sigma      -3.24 to +1.96%    -3.45 to +2.72%    -2.98 to +1.51%    7% (stretch)
-Source to copy ratio, mean -3 to +3 sigma    -1.77 to +1.74%    -1.90 to +1.94%    -1.74 to +1.51%    7% (stretch)
+Comparator trip offset, mean -3 to +3 sigma  -4.78 to +3.59 mV  -4.43 to +3.45 mV  -4.88 to +3.43 mV  42 mV (stretch)
+Sink to copy ratio, mean -3 to +3 sigma      -2.32 to +1.80%    -2.29 to +2.47%    -2.27 to +1.34%    7% (stretch)
+Source to copy ratio, mean -3 to +3 sigma    -1.70 to +1.59%    -1.82 to +1.79%    -1.71 to +1.28%    7% (stretch)
 Comparator memory zone, worst sample         0.020 mV           0.029 mV           0.020 mV           0.1 mV
 ===========================================  =================  =================  =================  ===============
 
 At the slow corner, where the codes are highest, the code needed at 48 kOhm
-spreads over the same 20 samples to a mean plus three sigma of 121.0, below
+spreads over the same 20 samples to a mean plus three sigma of 118.5, below
 the limit of 125 (bench copy_ratio, row top_code). The half-LSB sink on nominal
-devices is 0.564, 0.563 and 0.543 steps at tt, slow and fast (row half_lsb,
+devices is 0.548, 0.541 and 0.530 steps at tt, slow and fast (row half_lsb,
 0.4 to 0.6).
 
-Splitting the reference, the bank and the comparator into leaves changed the
-order of their devices and so which mismatch draw each device takes, and the
-extracted leaves draw finger by finger. The same 20 seeds then gave a
-comparator sigma of 1.5 mV at every corner against about 1.2 mV before, and a
-sink ratio of -3.45% at slow against -3.28%. Both are estimates from 20
-samples.
+The NMOS sink and copy units of the bank mirror are 1.8 times the area of
+the first drawing at the same W/L (section 6.1), which lowered the sink ratio
+at three sigma from -3.24%, -3.45% and -2.98% to -2.83%, 2.99% and -2.67% at
+tt, slow and fast on Magic's netlists of the leaves (``signoff sim
+signoff/selbias.toml copy_ratio`` on commit 86b829d). The merged netlists
+draw one mismatch sample for each merged device, which has the spread of the
+mean of its fingers, so the same 20 seeds give other samples. Each figure is
+an estimate from 20 samples. On the schematic (``signoff sim
+signoff/selbias.toml comp_trip --schematic`` and ``copy_ratio --schematic``
+on commit f4a113c) the comparator reads 5.93, 5.57 and 6.40 mV at three sigma
+at tt, slow and fast, the sink ratio -2.42%, -2.45% and -2.27% and the source
+ratio 1.74%, 1.92% and -1.75%. The comparator's schematic reads about a
+quarter higher than its extracted core, as it did on Magic's netlist.
 
 The accuracy goal adds the comparator offset (as a share of the pin voltage)
 and the larger of the two ratio errors to the trimmed error and to the bound,
 taking each term at its worst corner.
 
 The following table gives the two sums of the sign-off run, each against the
-7% accuracy goal. The bound's sum misses the goal by 0.16%, and stands in the
-pending list (section 7.4).
+7% accuracy goal. Both are met.
 
 =============  =====  ===================  =====  =====
-Sum            Base   Comparator, 4.74 mV  Ratio  Total
+Sum            Base   Comparator, 4.88 mV  Ratio  Total
 =============  =====  ===================  =====  =====
-Trimmed error  1.09%  0.79%                3.45%  5.34%
-Bound          2.91%  0.79%                3.45%  7.16%
+Trimmed error  1.51%  0.81%                2.47%  4.79%
+Bound          2.86%  0.81%                2.47%  6.14%
 =============  =====  ===================  =====  =====
 
 3.3 Temperature and supply
@@ -170,24 +177,24 @@ Bound          2.91%  0.79%                3.45%  7.16%
 
 The following table gives the outputs' dependence on temperature and supply
 at each corner (benches untrimmed, supply and knee of the sign-off run of
-commit bc37bfc, schematic, extracted core in supply and extracted trim array,
+commit f4a113c, schematic, extracted core in supply and extracted trim array,
 ref legs and bank mirror in untrimmed and knee). The drifts are those of ISNK0 from
 -20 C to 85 C at the corner's supply.
 
 =============================================  ========  ========  ========  ======
 Figure                                         tt        slow      fast      Limit
 =============================================  ========  ========  ========  ======
-Untrimmed drift at code 54, of the 27 C value  76.8%     71.6%     81.9%     none
-Trimmed drift after calibration                0.73 %/K  0.91 %/K  0.51 %/K  none
-Supply sensitivity, 1.08 V to 1.32 V           2.56 %/V  1.76 %/V  3.03 %/V  20 %/V
-Sink knee margin below 0.35 V, 48 kOhm         103 mV    138 mV    59 mV     0 V
-Source knee margin, 48 kOhm                    100 mV    121 mV    76 mV     0 V
+Untrimmed drift at code 54, of the 27 C value  82.4%     74.3%     89.0%     none
+Trimmed drift after calibration                0.78 %/K  0.96 %/K  0.54 %/K  none
+Supply sensitivity, 1.08 V to 1.32 V           2.33 %/V  0.86 %/V  3.04 %/V  20 %/V
+Sink knee margin below 0.35 V, 48 kOhm         103 mV    143 mV    54 mV     0 V
+Source knee margin, 48 kOhm                    99 mV     121 mV    77 mV     0 V
 =============================================  ========  ========  ========  ======
 
 The trimmed drift is the change of ISNK0 from -20 C to 85 C with the code
 held, per kelvin and relative to 0.6 V/RBIAS. The calibration runs after every
 power-on, so the drift counts from the temperature at which the chip was last
-powered up, and 0.91 %/K is 9% over a 10 K change without a new calibration.
+powered up, and 0.96 %/K is 9.6% over a 10 K change without a new calibration.
 The knee is the output voltage (for a source, the headroom from VDDA) at which
 the current first leaves a band of 1% around its value at 0.6 V. The margins
 at 72 kOhm are larger at every corner.
@@ -197,7 +204,7 @@ The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
 
 .. figure:: supply.png
 
-   Output current against supply, sign-off run of commit bc37bfc, bench supply,
+   Output current against supply, sign-off run of commit f4a113c, bench supply,
    schematic, extracted core.
 
 3.4 Supply current
@@ -205,13 +212,13 @@ The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
 
 The following table gives the analog supply current, without the currents of
 the six outputs (bench powerup after calibration, bench sleep, sign-off run of
-commit bc37bfc, schematic, extracted core).
+commit f4a113c, schematic, extracted core).
 
 ===============  =======  =======  =======  ============================
 Condition        tt       slow     fast     Limit
 ===============  =======  =======  =======  ============================
-Active, 60 kOhm  51.1 uA  37.6 uA  87.8 uA  80 uA at tt and 1.2 V only
-Active, 48 kOhm  55.4 uA  42.0 uA  92.2 uA  none
+Active, 60 kOhm  51.5 uA  37.2 uA  88.6 uA  80 uA at tt and 1.2 V only
+Active, 48 kOhm  56.2 uA  41.9 uA  93.5 uA  none
 Asleep, 85 C     n/a      n/a      111 nA   200 nA at fast and 85 C only
 ===============  =======  =======  =======  ============================
 
@@ -219,7 +226,8 @@ The reference's branches carry the untrimmed reference current, which is 3.8
 times larger at fast than at slow, so the active current grows from slow to
 fast. The specification bounds it at tt and 1.2 V only. The VBPC feed of
 the reference, four times wider for the wake, carries about 1.1 uA more, and
-the active current at tt rose from 50.0 uA to 51.1 uA. With the output hold,
+the active current at tt rose from 50.0 uA to 51.1 uA, and to 51.5 uA with
+the larger bank units. With the output hold,
 the wake timer and the new start-up the current asleep rose from 101 nA to
 111 nA, against the limit of 200 nA and the goal of 100 nA.
 
@@ -257,24 +265,26 @@ The calibration runs from the 1 MHz CLK. After RSTN rises and passes the
 two-flop synchroniser, the logic sets code 64 and waits eight cycles, decides
 seven bits, one a cycle, and spends one verify cycle before READY rises. The
 following table gives the timing figures of the sign-off run of commit
-bc37bfc (schematic, extracted core where the bench holds the drawn leaves).
+f4a113c (schematic, extracted core where the bench holds the drawn leaves).
 
 ====================================================  ===============  ===============  ===============  =============
 Figure                                                tt               slow             fast             Limit
 ====================================================  ===============  ===============  ===============  =============
 Calibration, from the ramp crossing 1.08 V to READY   23.5 us          23.5 us          22.3 us          60 us
-Reference start-up to 2% of its final current         11.7 us          11.5 us          11.1 us          20 us
-RSTN release after the reference starts               6.02 to 6.32 us  6.33 to 7.19 us  3.24 to 4.09 us  3 to 10 us
-Reset length after a supply drop of 1 us to 100 us    8.67 us          9.56 us          4.70 us          at least 3 us
-Wake settling to 2% of the outputs, code held         4.55 us          5.31 us          5.32 us          10 us
-Wake overshoot, largest output over its final value   0.28%            4.51%            0.00%            10%
-Largest output before READY, of its final value       2.8%             1.4%             34.3%            110%
-DAC settling, code 64 to 32 and back                  219 ns           216 ns           197 ns           350 ns
-Pin residual 950 ns after a step                      0.117 step       0.108 step       0.039 step       0.2 step
+Reference start-up to 2% of its final current         11.7 us          11.5 us          11.2 us          20 us
+RSTN release after the reference starts               5.99 to 6.31 us  6.17 to 7.12 us  3.25 to 4.11 us  3 to 10 us
+Reset length after a supply drop of 1 us to 100 us    8.63 us          9.40 us          4.70 us          at least 3 us
+Wake settling to 2% of the outputs, code held         4.77 us          5.38 us          5.59 us          10 us
+Wake overshoot, largest output over its final value   0.18%            3.36%            0.00%            10%
+Largest output before READY, of its final value       4.3%             1.7%             39.0%            110%
+DAC settling, code 64 to 32 and back                  261 ns           226 ns           203 ns           350 ns
+Pin residual 950 ns after a step                      0.131 step       0.115 step       0.043 step       0.2 step
 ====================================================  ===============  ===============  ===============  =============
 
-The DAC figures come from the sign-off run of signoff/trim_array.toml with the
-extracted array and the other blocks as schematics. The supply ramp rises from
+The DAC figures come from ``signoff run signoff/trim_array.toml`` on commit
+f4a113c, with the extracted array and the other blocks as schematics. The
+larger NMOS units of the bank add about 40 ns to the settling at tt (Design
+failures, note 35). The supply ramp rises from
 0 V to the corner's supply in 10 us. The start-up bench loads the reference
 with the DAC at code 64 and the bank, and its legs are extracted. The
 start-up injection, the change of the reference current caused by the
@@ -287,14 +297,15 @@ READY comes about 4 us later than with the first start-up, which pulled VBP
 far below its operating point. The start-up figures now include the DAC's
 gates on VBP, which the first start-up bench estimated at 1.5 pF.
 The largest output before READY is a glitch of a few nanoseconds at a clock
-edge of the search, 2.8 uA at fast with 72 kOhm, and every output is
+edge of the search, 3.2 uA at fast with 72 kOhm, and every output is
 otherwise off. After a wake the outputs stay off until the wake timer
 releases them, 3 us to 4 us after SLEEP falls, and then rise to their values
 from below (section 5.2).
 
 At the crossed corner that is fast and hot at 1.08 V (Crossed corners,
-section 3) RSTN releases 2.75 us after the reference starts, below the 3 us
-limit (section 7.4).
+section 3) RSTN releases 2.77 us after the reference starts (``signoff run
+signoff/crossings.toml`` on commit f4a113c), below the 3 us limit (section
+7.4).
 
 5 Operation
 -----------
@@ -332,7 +343,7 @@ code 53, after which READY rises and CALEN removes the calibration copy.
 
 .. figure:: calibration.png
 
-   Power-up calibration, sign-off run of commit bc37bfc, bench powerup at tt and
+   Power-up calibration, sign-off run of commit f4a113c, bench powerup at tt and
    60 kOhm, schematic, extracted core.
 
 5.2 Sleep and wake
@@ -358,7 +369,7 @@ corner with 60 kOhm, with the code held from the calibration before sleep.
 
 .. figure:: wake.png
 
-   Wake from sleep, sign-off run of commit bc37bfc, bench wake at tt, schematic,
+   Wake from sleep, sign-off run of commit f4a113c, bench wake at tt, schematic,
    extracted core. The dotted lines lie 2% above and below 10 uA.
 
 5.3 Loop model
@@ -377,7 +388,7 @@ an XSPICE d_dff clocked by CMPCLK between the model's output and the logic,
 because a continuous threshold would flip CMP within a clock period whenever
 the pin crosses it, and the search would oscillate.
 
-The bench model of the sign-off run of commit bc37bfc takes the model's
+The bench model of the sign-off run of commit f4a113c takes the model's
 parameters at each corner from simulations of the blocks (schematic, extracted
 core) in the same run. I0, the copy ratio and the half-LSB current come from
 the reference, DAC and bank at code 64, and the offset from a bisection of the
@@ -387,17 +398,19 @@ comparator's trip point. It then runs the model with the logic at 48, 60 and
 ======  ========  =====  ========  =========  ===========  ================  ==========
 Corner  I0        Ratio  ihalf     Offset     Model codes  Transistor codes  Difference
 ======  ========  =====  ========  =========  ===========  ================  ==========
-tt      11.84 uA  1.018  105.2 nA  -0.015 mV  66, 53, 44   66, 53, 44        0
-slow    6.736 uA  1.033  59.7 nA   +0.063 mV  115, 92, 77  116, 93, 77       1
-fast    25.81 uA  1.021  221.4 nA  -0.034 mV  30, 24, 20   30, 24, 20        0
+tt      11.84 uA  1.026  105.2 nA  -0.015 mV  66, 53, 44   66, 53, 44        0
+slow    6.737 uA  1.058  59.7 nA   +0.049 mV  112, 90, 75  113, 90, 75       1
+fast    25.81 uA  1.051  221.5 nA  -0.044 mV  30, 24, 20   30, 24, 20        0
 ======  ========  =====  ========  =========  ===========  ================  ==========
 
 The codes are given for 48, 60 and 72 kOhm in turn. The model agrees with the
 transistors to within 1 LSB (row model_code, at most 1 LSB). At slow with
-48 kOhm and 60 kOhm it ends one code low, because the needed codes 115.11 and
-92.09 lie only 0.11 and 0.09 step above a code, and the DAC and the copy
-carry about 0.5% less at code 116 than the model's linear I0 x code / 64
-(Design review, DR-24).
+48 kOhm it ends one code low (112 against 113). On the earlier bank the same
+miss came from the DAC and the copy carrying about 0.5% less at the top of
+the range than the model's linear I0 x code / 64 (Design review, DR-24),
+which was not measured again here. The copy ratio grew with the larger bank
+units, whose input unit has its W/L set in simulation (Design failures, note
+34).
 
 6 Layout
 --------
@@ -414,7 +427,7 @@ Leaf              Size                 Matching
 ================  ===================  =================================================================
 trim_array        113.3 um x 82.0 um   127 units and the half-LSB pair, every bit symmetric about the centre, 96 dummies
 ref_legs          89.0 um x 83.2 um    M1 and M2 interleaved 1 to 4 about a common centre, the two PMOS legs ABBA, dummies at every edge
-bank_mirror       182.0 um x 72.3 um   six NMOS units and four PMOS units, each set point-symmetric about its centre, dummies at every edge
+bank_mirror       210.9 um x 83.4 um   six NMOS units and four PMOS units, each set point-symmetric about its centre, dummies at every edge
 comparator_core   23.8 um x 20.7 um    input pair and kick devices as a cross-coupled quad, latch and resets mirrored about the pair's axis
 ================  ===================  =================================================================
 
@@ -426,7 +439,7 @@ gate out on its own port, so the switches and holds around it are drawn
 apart from the matched devices.
 
 The following table gives the sign-off of the drawn leaves (``signoff run``
-on each leaf's configuration, sign-off run of commit bc37bfc). The last two
+on each leaf's configuration, commit f4a113c). The last two
 columns give the leaf's own row on its extracted netlist and on its
 schematic, in the same bench with the blocks around it as schematics, at tt,
 slow and fast.
@@ -434,16 +447,18 @@ slow and fast.
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 Leaf              Area       DRC   LVS                  Wiring    Row                                         Extracted                           Schematic
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
-trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                219.4, 215.9, 197.1 ns              219.4, 215.9, 197.1 ns           
-ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.62, 11.48, 11.07 us              11.64, 11.50, 11.10 us
-bank_mirror       13156 um2  0     20 devices, 31 pts   884 fF    mirror_settle, at most 350 ns               231.9, 227.6, 207.3 ns              219.4, 215.9, 197.1 ns
+trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                260.7, 225.7, 202.5 ns              260.7, 225.7, 202.5 ns
+ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.62, 11.49, 11.07 us              11.64, 11.50, 11.10 us
+bank_mirror       17650 um2  0     20 devices, 31 pts   1098 fF   mirror_settle, at most 350 ns               274.0, 237.2, 216.4 ns              260.7, 225.7, 202.5 ns
 comparator_core   493 um2    0     13 devices, 7 ports  37 fF     core_trip, within 0.5 mV                    -0.015, +0.063, -0.034 mV           -0.044, +0.024, -0.024 mV
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 
 LVS counts devices after parallel fingers are merged and shorted dummies
-dropped. Wiring is the extracted capacitance, with no resistance. The
-extracted mirror settles about 12 ns slower than its schematic. Its NMOS gate
-lines carry 37 fF to 43 fF each of extracted wiring on the input branch. The
+dropped. Wiring is the extracted capacitance, with no resistance. The leaf
+configurations simulate Magic's netlist with every finger and dummy, and
+selbias and crossings simulate it with exactly parallel fingers merged
+(``make merged``). The extracted mirror settles 11 ns to 14 ns slower than
+its schematic, from the wiring on its NMOS gate lines. The
 extracted array moves the DAC's settling by less than 0.1 ns, because its
 drains feed the low-impedance cascode sources of the switches. The
 comparator's drawn core trips within 0.07 mV of VREF on nominal devices,
@@ -464,8 +479,8 @@ from the GDS that ``make layout`` writes.
 .. figure:: bank_mirror.png
 
    Bank mirror, drawn layout. The PMOS units and cascodes are at the top in
-   their well, the NMOS units in two rows below, with the cascodes at the
-   right.
+   their well, the NMOS units in two rows below with the input unit's two
+   fingers in the middle, and the cascodes at the right.
 
 .. figure:: comparator_core.png
 
@@ -487,17 +502,15 @@ wire loads are estimates in the schematics.
 7.1 Sign-off
 ~~~~~~~~~~~~
 
-The figures of this datasheet come from one run of ``.ci/run`` on a fresh
-clone of commit bc37bfc, which runs pytest (239 tests) and then ``signoff
-run`` on every configuration in signoff/. The next commit, 3cd527b, changed
-the fault startup_release, the pending list and the documents, and its run
-gave every figure of every configuration exactly as before. The following
-table gives the verdicts of the run of commit 3cd527b.
+The figures of this datasheet come from ``signoff run`` on each
+configuration in signoff/ on commit f4a113c, each run on its own outside CI,
+which runs the same configurations after pytest through ``make test``. The
+following table gives the verdicts of those runs.
 
 ===============  ============  ==========================================================
 Run              Verdict       Items
 ===============  ============  ==========================================================
-selbias          SIGNOFF OPEN  lock 2 of 2, spec 31 of 31, goals 1 of 2, faults 4 of 4
+selbias          SIGNOFF FAIL  lock 2 of 2, spec 31 of 31, goals 2 of 2, faults 4 of 4
 crossings        SIGNOFF OPEN  spec 4 of 5, por_delay open and out of reach
 trim_array       SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1
 ref_legs         SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1
@@ -507,20 +520,18 @@ comparator_core  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1, faults 1
 
 selbias runs every bench at tt, slow and fast, the mismatch benches with 20
 fixed-seed samples a corner, and the logic, flow and rule commands once, with
-the four drawn leaves extracted and the other blocks as schematics with
-junction areas and estimated wire loads. Every row of the selbias run is met,
-and its open item is the goal bound_with_mismatch_pct (7.16% against 7%,
-section 3.2), which stands in the pending list. In the run of commit bc37bfc
-the fault startup_release was a narrow XMS2, whose start-up at slow never
-settled within the run, so the bench gave no figure there and the fault was
-not caught. It is now the gate of XMS2 on VBN (section 7.3). Each drawn
-leaf's own run checks DRC, LVS and its row on its extracted netlist, and the
-crossings run repeats the block benches at the crossed corners.
+the four drawn leaves extracted and merged and the other blocks as schematics
+with junction areas and estimated wire loads. Every row and both goals of the
+selbias run are met. Its verdict was FAIL only because the pending list
+still held the goal bound_with_mismatch_pct, under which nothing failed, and
+the next commit removed that line. Each drawn leaf's own run checks DRC, LVS
+and its row on Magic's extracted netlist, and the crossings run repeats the
+block benches at the crossed corners.
 
 7.2 Logic
 ~~~~~~~~~
 
-The following table gives the logic's figures (sign-off run of commit bc37bfc).
+The following table gives the logic's figures (sign-off run of commit f4a113c).
 The testbenches simulate logic/sar.sv in Icarus Verilog around a behavioural
 model of the loop with the equations of section 5.3.
 
@@ -561,14 +572,14 @@ ties in the routed SAR.
 
 Each planted fault is a patch that signoff applies to a copy of the project,
 after which the named row must fail. The following table gives the results of
-the run of commit 3cd527b.
+the runs of commit f4a113c.
 
 =====================  ===================================================  ==============  ==========================================
 Fault                  Change                                               Row             Result
 =====================  ===================================================  ==============  ==========================================
 startup_enable         second start-up switch XMS3E gated by PD             ref_started     caught, 0.00005 uA at slow
 startup_release        start-up pull-down XMS2 with its gate on VBN         startup_off     caught, 27% to 69%
-half_lsb_width         half-LSB mirror drawn at twice its width             half_lsb        caught, 1.09 to 1.34 steps
+half_lsb_width         half-LSB mirror drawn at twice its width             half_lsb        caught, 1.06 to 1.29 steps
 sleep_before_ready     sleep honoured before READY                          logic_failures  caught, 2106 failures
 layout_bit5_on_bit4    one bit 5 unit strapped to bit 4 in the trim array   LVS             caught
 comparator_latch_wire  OUTP riser run 2.5 um beside the CLK line            core_trip       caught, 5.48 to 6.87 mV
@@ -581,16 +592,18 @@ The last two run in the configurations of their drawn leaves.
 
 The following items are open.
 
-* RSTN releases 2.75 us after the reference starts at the crossed corner that
-  is fast and hot at 1.08 V, below the limit of 3 us, and 9.60 us at the
+* RSTN releases 2.77 us after the reference starts at the crossed corner that
+  is fast and hot at 1.08 V, below the limit of 3 us, and 9.58 us at the
   slowest crossed corner. Three designs were tried, and their records are
   kept beside the design failure notes (1.88 us to 7.00 us, 2.55 us to
   8.98 us, and no reset at one corner). The row is recorded as out of reach.
   The reference current spreads 3.9 times over the crossed corners, and a POR
   that needs no clock needs its timing capacitor to VSS. The calibration is
   not affected.
-* The bound with mismatch is 7.16% against the 7% goal (section 3.2).
-* The wake settling meets its 10 us row at 4.55 us to 5.32 us, but not the
+* The bound with mismatch meets the 7% goal at 6.14%, with half a step at
+  code 20 (2.44%) as its largest term. The coarse range, which keeps every
+  search at code 40 or above, is not built yet.
+* The wake settling meets its 10 us row at 4.77 us to 5.59 us, but not the
   3 us goal, and the current asleep meets its 200 nA row at 111 nA, but not
   the 100 nA goal.
 * The new search on wake, the output enables and the PTAT output are not

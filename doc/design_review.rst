@@ -336,3 +336,41 @@ and are listed in the pending list until they are.
        in sleep.
      - bench ``sleep``, row ``sleep_current``
 
+
+The following table lists the findings of the review of the second stage as
+landed that this release covers. DR-31, DR-33 and DR-35 to DR-38 concern the
+wake at the crossed corners, the parked DAC units, the coarse range and the
+larger PMOS units, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - The bound with mismatch reads 7.16% against the 7% goal, from 2.91%
+       at fast with 72 kOhm (code 20), a comparator three sigma of 4.74 mV
+       and a sink ratio three sigma of 3.45% at slow.
+     - serious
+     - The NMOS sink and copy units are 1.8 times their area at the same
+       W/L, and the input unit is smaller so that IMASTER keeps its load
+       (Design failures, notes 34 and 35). A larger comparator pair was
+       tried and kept out (note 36). The coarse range is not built yet.
+     - bench ``copy_ratio`` with 20 samples at every corner, rows
+       ``copy_ratio_sink`` and ``copy_ratio_source``, goal
+       ``bound_with_mismatch_pct``
+   * - DR-34
+     - Magic's netlists of the drawn leaves hold every finger and dummy as a
+       device, so the whole-circuit benches take about 1.8 times as long
+       and CI exceeds its time budget.
+     - moderate
+     - The whole-circuit benches simulate the extracted leaves with exactly
+       parallel fingers merged and shorted dummies dropped, and the power-up
+       and model runs stop once their figures are read (note 33). KLU is not
+       used, because it stalled the wake run at fast (note 37).
+     - CI wall time (README, section 3), tests in
+       tests/test_merge_fingers.py, every whole-circuit bench

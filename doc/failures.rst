@@ -493,6 +493,8 @@ cancel both edges or an INN network whose time constant tracks the pin's.
 With ``.option klu`` in the whole-circuit decks and the larger bank units,
 the wake run at fast made no progress after 19 minutes of processor time,
 where the same deck with ngspice's default solver ran in 89 s and read an
-overshoot of 0.00% and a settling time of 5.59 us. Before the bank change
-the KLU run at fast took 86 s. The decks are back on the default solver,
+overshoot of 0.00% and a settling time of 5.59 us. On Magic's netlists of
+the same leaves the KLU run stalled as well (no result after 15 minutes of
+processor time), so the merge is not the cause. Before the bank change the
+KLU run at fast took 86 s. The decks are back on the default solver,
 which costs about a sixth of the whole-circuit run time.

@@ -17,73 +17,73 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit bc37bfc, which the run of commit 3cd527b repeated exactly (`.ci/run` on a fresh clone, whose `make test` runs pytest and then `signoff run` on every configuration in signoff/). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts and every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "extracted core" where the bench holds all four drawn leaves, or the extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of `signoff run signoff/selbias.toml` on commit f4a113c, run on its own outside CI with six cores (`.ci/run` runs the same configuration through `make test`). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts with their parallel fingers merged (`make merged`), every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "merged extracted core" where the bench holds all four drawn leaves, or the merged extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.0005 LSB | tt, 60 kOhm | schematic, extracted core |
-| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.39 LSB | tt, 48 kOhm | schematic, extracted core |
-| Trimmed output error, nominal devices (error_pct) | at most 7% | 1.09% | fast, 48 kOhm | schematic, extracted core |
-| Half a step plus copy error (bound_pct, own row) | at most 7% | 2.91% | fast, 72 kOhm | schematic, extracted core |
-| Largest output before READY, of its final value (early_peak, own row) | at most 110% | 34.3% | fast, 72 kOhm | schematic, extracted core |
-| Comparator trip point, three sigma | within 42 mV (stretch) | 4.64, 4.56 and 4.74 mV | tt, slow, fast | schematic, extracted comparator core |
-| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow | schematic, extracted comparator core |
-| Sink to copy ratio, three sigma | within 7% (stretch) | -3.24%, -3.45% and -2.98% | tt, slow, fast | schematic, extracted trim array, ref legs and bank mirror |
-| Source to copy ratio, three sigma | within 7% (stretch) | -1.77%, 1.94% and -1.74% | tt, slow, fast | schematic, extracted trim array, ref legs and bank mirror |
-| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 121.0 | slow | schematic, extracted trim array, ref legs and bank mirror |
-| Accuracy goal, trimmed error plus mismatch | at most 7% | 5.34% | all corners | schematic, extracted core |
-| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 7.16%, missed, in pending | all corners | schematic, extracted core |
-| Calibration time from the ramp crossing 1.08 V | at most 60 us | 23.5 us | tt and slow | schematic, extracted core |
-| Wake settling to 2%, code held | at most 10 us | 5.32 us | fast | schematic, extracted core |
-| Wake overshoot, largest output over its final value (own row) | at most 10% | 4.51% | slow | schematic, extracted core |
-| Analog supply current asleep | at most 200 nA | 111 nA | fast | schematic, extracted core |
-| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.03%/V | fast | schematic, extracted core |
-| Analog supply current less the outputs | at most 80 uA | 51.1 uA | tt, 60 kOhm | schematic, extracted core |
-| Reference start-up to 2% | at most 20 us | 11.7 us | tt | extracted ref legs, trim array and bank mirror |
-| Reference current at the end of the start-up run (own row) | at least 1 uA | 1.68 uA | slow | extracted ref legs, trim array and bank mirror |
-| Start-up injection once running | at most 1% | 0.022% | fast | extracted ref legs, trim array and bank mirror |
-| Reference loop gain | at most 0.8 | 0.48 | fast | extracted ref legs |
-| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 4.70 us | fast | extracted ref legs, schematic POR |
-| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.24 us to 7.19 us | fast to slow | extracted ref legs, schematic POR |
-| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.54 to 0.56 | all corners | schematic, extracted trim array, ref legs and bank mirror |
-| Sink and source compliance margin (own rows) | at least 0 V | 59 mV | fast, 48 kOhm | schematic, extracted trim array, ref legs and bank mirror |
-| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 219, 216 and 197 ns | tt, slow, fast | extracted trim array, other blocks schematic |
-| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.117 step | tt | extracted trim array, other blocks schematic |
-| Reference start-up, drawn legs (legs_startup) | at most 20 us | 11.62, 11.48 and 11.07 us | tt, slow, fast | extracted ref legs, other blocks schematic |
-| DAC settling, drawn mirror (mirror_settle) | at most 350 ns | 231.9, 227.6 and 207.3 ns | tt, slow, fast | extracted bank mirror, other blocks schematic |
+| Calibration distance at typical (loop_error_lsb) | at most 1 LSB | 0.10 LSB | tt, 60 kOhm | schematic, merged extracted core |
+| Calibration distance (loop_error_lsb) | at most 1 LSB | 0.48 LSB | slow, 48 kOhm | schematic, merged extracted core |
+| Trimmed output error, nominal devices (error_pct) | at most 7% | 1.51% | fast, 72 kOhm | schematic, merged extracted core |
+| Half a step plus copy error (bound_pct, own row) | at most 7% | 2.86% | fast, 72 kOhm | schematic, merged extracted core |
+| Largest output before READY, of its final value (early_peak, own row) | at most 110% | 39.0% | fast, 72 kOhm | schematic, merged extracted core |
+| Comparator trip point, three sigma | within 42 mV (stretch) | -4.78, -4.43 and -4.88 mV | tt, slow, fast | schematic, merged extracted comparator core |
+| Comparator memory zone (own row) | at most 0.1 mV | 0.029 mV | slow | schematic, merged extracted comparator core |
+| Sink to copy ratio, three sigma | within 7% (stretch) | -2.32%, 2.47% and -2.27% | tt, slow, fast | schematic, merged extracted trim array, ref legs and bank mirror |
+| Source to copy ratio, three sigma | within 7% (stretch) | -1.70%, -1.82% and -1.71% | tt, slow, fast | schematic, merged extracted trim array, ref legs and bank mirror |
+| Code needed at 48 kOhm, mean plus three sigma (own row) | at most 125 | 118.5 | slow | schematic, merged extracted trim array, ref legs and bank mirror |
+| Accuracy goal, trimmed error plus mismatch | at most 7% | 4.79% | all corners | schematic, merged extracted core |
+| Accuracy goal, bound plus mismatch (own goal) | at most 7% | 6.14% | all corners | schematic, merged extracted core |
+| Calibration time from the ramp crossing 1.08 V | at most 60 us | 23.5 us | tt and slow | schematic, merged extracted core |
+| Wake settling to 2%, code held | at most 10 us | 5.59 us | fast | schematic, merged extracted core |
+| Wake overshoot, largest output over its final value (own row) | at most 10% | 3.36% | slow | schematic, merged extracted core |
+| Analog supply current asleep | at most 200 nA | 111 nA | fast | schematic, merged extracted core |
+| Supply sensitivity, 1.08 V to 1.32 V | at most 20%/V | 3.04%/V | fast | schematic, merged extracted core |
+| Analog supply current less the outputs | at most 80 uA | 51.5 uA | tt, 60 kOhm | schematic, merged extracted core |
+| Reference start-up to 2% | at most 20 us | 11.7 us | tt | merged extracted ref legs, trim array and bank mirror |
+| Reference current at the end of the start-up run (own row) | at least 1 uA | 1.68 uA | slow | merged extracted ref legs, trim array and bank mirror |
+| Start-up injection once running | at most 1% | 0.022% | fast | merged extracted ref legs, trim array and bank mirror |
+| Reference loop gain | at most 0.8 | 0.48 | fast | merged extracted ref legs |
+| Reset after a supply drop of 1 us to 100 us (own row) | at least 3 us | 4.70 us | fast | merged extracted ref legs, schematic POR |
+| RSTN release after the reference starts (own row) | 3 us to 10 us | 3.25 us to 7.12 us | fast to slow | merged extracted ref legs, schematic POR |
+| Half-LSB sink in steps (own row) | 0.4 to 0.6 | 0.53 to 0.55 | all corners | schematic, merged extracted trim array, ref legs and bank mirror |
+| Sink and source compliance margin (own rows) | at least 0 V | 54 mV | fast, 48 kOhm | schematic, merged extracted trim array, ref legs and bank mirror |
+| DAC settling, code 64 to 32 and back (array_settle) | at most 350 ns | 260.7, 225.7 and 202.5 ns | tt, slow, fast | extracted trim array, other blocks schematic |
+| Pin residual 950 ns after the step (own row) | at most 0.2 step | 0.131 step | tt | extracted trim array, other blocks schematic |
+| Reference start-up, drawn legs (legs_startup) | at most 20 us | 11.62, 11.49 and 11.07 us | tt, slow, fast | extracted ref legs, other blocks schematic |
+| DAC settling, drawn mirror (mirror_settle) | at most 350 ns | 274.0, 237.2 and 216.4 ns | tt, slow, fast | extracted bank mirror, other blocks schematic |
 | Comparator trip point, drawn core, nominal devices (core_trip) | within 0.5 mV | -0.015, +0.063 and -0.034 mV | tt, slow, fast | extracted comparator core, other blocks schematic |
 | Wide-metal spacing violations, own script (own row) | 0 | 0 | four drawn leaves and routed SAR | drawn and routed layout |
 | LU.b violations, own script (own row) | 0 | 0 | four drawn leaves and routed SAR | drawn and routed layout |
-| Model against transistors, final codes (model_code) | at most 1 LSB | 1 LSB | slow, 48 and 60 kOhm | model, schematic, extracted core |
+| Model against transistors, final codes (model_code) | at most 1 LSB | 1 LSB | slow, 48 kOhm | model, schematic, merged extracted core |
 | Logic bench failures (logic_failures) | 0 | 0 | 42851 checks (logic_checks) | RTL |
 | Unknown output bits after reset (reset_unknowns) | 0 | 0 | 352 cases | RTL |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | slow and fast | routed layout |
 | Worst slack (flow_slack) | at least 0 | 0.104 ns | hold, fast | routed layout |
-| Untrimmed error at code 54 | none | -41% to +120% | slow to fast | schematic, extracted trim array, ref legs and bank mirror |
-| Untrimmed drift, -20 C to 85 C | none | 72% to 82% | all corners | schematic, extracted trim array, ref legs and bank mirror |
-| Trimmed output drift after calibration | none | 0.53 to 0.91 %/K | fast to slow | schematic, extracted trim array, ref legs and bank mirror |
+| Untrimmed error at code 54 | none | -40% to +125% | slow to fast | schematic, merged extracted trim array, ref legs and bank mirror |
+| Untrimmed drift, -20 C to 85 C | none | 74% to 89% | all corners | schematic, merged extracted trim array, ref legs and bank mirror |
+| Trimmed output drift after calibration | none | 0.54 to 0.96 %/K | fast to slow | schematic, merged extracted trim array, ref legs and bank mirror |
 | ISNK0 noise, 1 Hz to 100 kHz, .noise estimate | none | 3.81 nA rms (384 ppm) | slow, 60 kOhm | schematic, extracted array, commit e1dc5f8, not rerun |
 
-The drawn leaves pass the kit's KLayout DRC with zero errors and match their schematics in LVS, each in its own configuration. The following table gives their areas and extracted wiring, and their rows on the extracted netlist against the schematic in the same bench (`signoff sim signoff/LEAF.toml BENCH --schematic` on the same commit).
+The drawn leaves pass the kit's KLayout DRC with zero errors and match their schematics in LVS, each in its own configuration, whose benches simulate Magic's extraction with every finger and dummy (`signoff run signoff/LEAF.toml` on commit f4a113c). The following table gives their areas and extracted wiring, and their rows on the extracted netlist against the schematic in the same bench (`signoff sim signoff/LEAF.toml BENCH --schematic` on the same commit). The extracted mirror settles 11 ns to 14 ns slower than its schematic, from the wiring on its NMOS gate lines.
 
 | Leaf | Area | LVS | Wiring | Row | Extracted | Schematic |
 |---|---|---|---|---|---|---|
-| trim_array | 9287 um2 | 225 devices, 11 ports | 566 fF | array_settle | 219.4, 215.9, 197.1 ns | 219.4, 215.9, 197.1 ns |
-| ref_legs | 7401 um2 | 9 devices, 8 ports | 425 fF | legs_startup | 11.62, 11.48, 11.07 us | 11.64, 11.50, 11.10 us |
-| bank_mirror | 13156 um2 | 20 devices, 31 ports | 884 fF | mirror_settle | 231.9, 227.6, 207.3 ns | 219.4, 215.9, 197.1 ns |
+| trim_array | 9287 um2 | 225 devices, 11 ports | 566 fF | array_settle | 260.7, 225.7, 202.5 ns | 260.7, 225.7, 202.5 ns |
+| ref_legs | 7401 um2 | 9 devices, 8 ports | 425 fF | legs_startup | 11.62, 11.49, 11.07 us | 11.64, 11.50, 11.10 us |
+| bank_mirror | 17650 um2 | 20 devices, 31 ports | 1098 fF | mirror_settle | 274.0, 237.2, 216.4 ns | 260.7, 225.7, 202.5 ns |
 | comparator_core | 493 um2 | 13 devices, 7 ports | 37 fF | core_trip | -0.015, +0.063, -0.034 mV | -0.044, +0.024, -0.024 mV |
 
-The mismatch rows on the schematic (`signoff sim signoff/selbias.toml copy_ratio --schematic` and `comp_trip --schematic` on commit 88d971e, which differs from bc37bfc only in the comparator deck's time step) read as follows: comparator sigma 1.84 mV at tt and 1.97 mV at fast against 1.51 mV and 1.52 mV extracted, with slow not measured because two of its samples stopped on a time step too small before the deck's 2 ns step; sink to copy ratio -2.93% at slow against -3.45% extracted, source 1.93% against 1.94%, and the code needed at 48 kOhm 122.1 against 121.0. Each is an estimate from 20 samples, and the extracted leaves draw their mismatch finger by finger.
+The NMOS sink and copy units of the bank mirror are 52.8 um by 11.33 um, 1.8 times the area of the first drawing at the same W/L, because the sink to copy ratio was the largest term of the bound with mismatch (7.16% on commit 2be2861). The input unit is smaller so that IMASTER keeps its load, and its W/L is set in simulation (Design failures, notes 34 and 35). A comparator pair of four times its area was tried and is not in this release (note 36). The mismatch rows on the schematic (`signoff sim signoff/selbias.toml comp_trip --schematic` and `copy_ratio --schematic` at the three corners on commit f4a113c) read a comparator three sigma of 5.93, 5.57 and 6.40 mV at tt, slow and fast against 4.78, 4.43 and 4.88 mV merged and extracted, a sink ratio of -2.42%, -2.45% and -2.27% against -2.32%, 2.47% and -2.27%, a source ratio of 1.74%, 1.92% and -1.75% against -1.70%, -1.82% and -1.71%, and a code needed at 48 kOhm of 119.5 against 118.5. With these and the trim terms of the extracted run, the goals would read 5.03% and 6.38%. The comparator reads about a quarter higher on its schematic than extracted, as it did before the merge (sigma 1.84 mV against 1.51 mV at tt on commit 88d971e). Each is an estimate from 20 samples, and a merged device draws the spread of the mean of its fingers.
 
-The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pct 0.32%, and READY rises 32.5 us after the start of the ramp. Every output is held off while READY is low, and after a wake until the bias has settled, so the largest output before READY is a glitch of a few nanoseconds at a clock edge of the search, and the wake overshoot is at most 4.51%, against 8.5 times the final value before the hold and the new start-up. The following table gives I0 and the code that each corner and RBIAS needs, from the untrimmed bench of the same run.
+The calibration at the typical corner ends at code 53 for 60 kOhm, with error_pct 0.11%, and READY rises 32.5 us after the start of the ramp. Every output is held off while READY is low, and after a wake until the bias has settled, so the largest output before READY is a glitch of a few nanoseconds at a clock edge of the search, and the wake overshoot is at most 3.36%. The following table gives I0 and the code that each corner and RBIAS needs, from the untrimmed bench of the same run.
 
 | Corner | I0 at code 64 | 48 kOhm | 60 kOhm | 72 kOhm |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 12.02 uA | 66.57 | 53.26 | 44.38 |
-| slow, -20 C, 1.08 V | 6.95 uA | 115.12 | 92.10 | 76.75 |
-| fast, 85 C, 1.32 V | 26.04 uA | 30.72 | 24.58 | 20.48 |
+| tt, 27 C, 1.2 V | 12.11 uA | 66.03 | 52.83 | 44.02 |
+| slow, -20 C, 1.08 V | 7.12 uA | 112.35 | 89.88 | 74.90 |
+| fast, 85 C, 1.32 V | 26.74 uA | 29.92 | 23.93 | 19.94 |
 
-The spread of I0 from slow to fast is 3.7, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) are a configuration of their own in CI, and doc/crossings.rst records the first sweep. The POR releases 2.75 us after the reference starts when hot, against its own 3 us row, which is recorded as out of reach after three attempts. The model ends one code below the transistors at slow with 48 kOhm and 60 kOhm (115 and 92 against 116 and 93), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The flow's DRC count runs the kit's KLayout deck without its density rules, which the chip's fill must meet. With them on, the routed SAR alone has 15 errors, one for each density and fill rule and no other. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on commit e1dc5f8, outside the sign-off run, because no row uses it, and was not run again after the split.
+The spread of I0 from slow to fast is 3.8, so the lowest code is 20 and one step there is 5%, which dominates the bound. The crossed corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives against the transistors) are a configuration of their own in CI, and doc/crossings.rst records the first sweep. The POR releases 2.77 us after the reference starts when hot (`signoff run signoff/crossings.toml` on commit f4a113c), against its own 3 us row, which is recorded as out of reach after three attempts. The model ends one code below the transistors at slow with 48 kOhm (112 against 113), and agrees at every other corner and RBIAS. The setup slack of the routed SAR is 8.99 ns at slow and 9.60 ns at fast, and its hold slack 0.321 ns and 0.104 ns. The flow's DRC count runs the kit's KLayout deck without its density rules, which the chip's fill must meet. With them on, the routed SAR alone has 15 errors, one for each density and fill rule and no other. The noise figure comes from `signoff sim signoff/selbias.toml noise` at each corner on commit e1dc5f8, outside the sign-off run, because no row uses it, and was not run again after the split.
 
 The datasheet is doc/datasheet.rst. `make plots` makes its curves (doc/calibration.png, trim_error.png, wake.png and supply.png) from a finished sign-off run, and the pictures of the drawn leaves (doc/trim_array.png, ref_legs.png, bank_mirror.png and comparator_core.png) from build/gds.
 
@@ -116,6 +116,7 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | loop model | model/selbias.va | Verilog-A model of the reference, the DAC, the calibration copy and the comparator threshold |
 | drawn leaves | layout/trim_array.py, ref_legs.py, bank_mirror.py, comparator_core.py | one gdstk script a leaf, `make layout` writes build/gds/LEAF.gds |
 | rule script | layout/rules.py | the project's own LU.b and wide-metal spacing measurement, with the klayout module |
+| merged netlists | layout/merge_fingers.py | the extracted leaves with exactly parallel fingers as one device and shorted dummies dropped, which the whole-circuit benches simulate |
 
 Device sizes come from gm/ID tables that `sizing/extract.py` extracts from the PDK at the three corners, and the digital sizes from the inverter and latch delay tables of `sizing/delay.py` (`make tables` writes them under build/gmid and build/delay). The drawn leaves are shown in doc/trim_array.png, ref_legs.png, bank_mirror.png and comparator_core.png, which `layout/plot_layout.py` makes from the GDS.
 
@@ -140,10 +141,11 @@ The following table gives the other targets.
 | `make flow` | the SAR through the kit's OpenROAD flow into build/flow, with its violations and slack |
 | `make tables` | the gm/ID and delay tables under build/gmid and build/delay |
 | `make layout` | build/gds/trim_array.gds, ref_legs.gds, bank_mirror.gds and comparator_core.gds |
+| `make merged` | build/merged/LEAF.spice, the merged netlist of each drawn leaf from `signoff extract` (never committed) |
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the tables, the layout and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 28 minutes 36 seconds (1716 s from its own clock) on a fresh clone of commit 3cd527b with an empty HOME, over the 25-minute budget, and the run of commit bc37bfc, with other simulations of the session on the machine for part of it, took 33 minutes 55 seconds. Both runs gave the same figures. The whole-circuit benches are the longest runs, and with the drawn leaves extracted they take about 1.8 times as long as with their schematics (Design failures, note 33). The last run before the split, of commit 1322bf9, took 19 minutes 5 seconds.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the layout with its merged netlists, the tables and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. With Magic's netlists of the drawn leaves, where every finger and dummy is a device, CI took 27 minutes 55 seconds on commit 2be2861, over the 25-minute budget. The whole-circuit benches now simulate the leaves with exactly parallel fingers merged, which runs a power-up calibration about three times as fast with the same figures, and the power-up and model runs stop once their figures are read (Design failures, note 33). `signoff run signoff/selbias.toml` alone took 11 minutes 53 seconds with six cores on commit f4a113c.
 
 ## 4 Sign-off
 
