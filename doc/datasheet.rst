@@ -503,30 +503,31 @@ wire loads are estimates in the schematics.
 ~~~~~~~~~~~~
 
 The figures of this datasheet come from ``signoff run`` on each
-configuration in signoff/ on commit f4a113c, each run on its own outside CI,
-which runs the same configurations after pytest through ``make test``. The
-following table gives the verdicts of those runs.
+configuration in signoff/ on commit f4a113c, each run on its own outside CI.
+One run of ``.ci/run`` on a fresh clone of commit dc35f5b, which differs from
+it only in the documents, the tests' shared loader and the pending list, ran
+pytest (247 tests) and then the same configurations through ``make test``,
+and gave every figure of the selbias run exactly as before. The following
+table gives the verdicts of that CI run.
 
 ===============  ============  ==========================================================
 Run              Verdict       Items
 ===============  ============  ==========================================================
-selbias          SIGNOFF FAIL  lock 2 of 2, spec 31 of 31, goals 2 of 2, faults 4 of 4
+selbias          SIGNOFF PASS  lock 2 of 2, spec 31 of 31, goals 2 of 2, faults 4 of 4
 crossings        SIGNOFF OPEN  spec 4 of 5, por_delay open and out of reach
-trim_array       SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1
-ref_legs         SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1
-bank_mirror      SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2
-comparator_core  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 1 of 1, faults 1 of 1
+trim_array       SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1
+ref_legs         SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2
+bank_mirror      SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3
+comparator_core  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1
 ===============  ============  ==========================================================
 
 selbias runs every bench at tt, slow and fast, the mismatch benches with 20
 fixed-seed samples a corner, and the logic, flow and rule commands once, with
 the four drawn leaves extracted and merged and the other blocks as schematics
 with junction areas and estimated wire loads. Every row and both goals of the
-selbias run are met. Its verdict was FAIL only because the pending list
-still held the goal bound_with_mismatch_pct, under which nothing failed, and
-the next commit removed that line. Each drawn leaf's own run checks DRC, LVS
-and its row on Magic's extracted netlist, and the crossings run repeats the
-block benches at the crossed corners.
+selbias run are met. Each drawn leaf's own run checks DRC, LVS and its rows
+on Magic's extracted netlist, and the crossings run repeats the block benches
+at the crossed corners.
 
 7.2 Logic
 ~~~~~~~~~

@@ -17,7 +17,7 @@ selbias is the trimmed master bias generator of an SG13G2 wearable sensing chip.
 
 ## 1 Results
 
-The following table gives the figures of `signoff run signoff/selbias.toml` on commit f4a113c, run on its own outside CI with six cores (`.ci/run` runs the same configuration through `make test`). In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts with their parallel fingers merged (`make merged`), every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "merged extracted core" where the bench holds all four drawn leaves, or the merged extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
+The following table gives the figures of `signoff run signoff/selbias.toml` on commit f4a113c, run on its own outside CI with six cores (`.ci/run` runs the same configuration through `make test`). The CI run of commit dc35f5b gave the same figure in every row and SIGNOFF PASS. In the whole-circuit and block benches the four drawn leaves (trim array, reference legs, bank mirror and comparator core) are the netlists extracted from their layouts with their parallel fingers merged (`make merged`), every other block is its schematic, and the logic is co-simulated. The last column names, for every row, the netlist it ran on: "merged extracted core" where the bench holds all four drawn leaves, or the merged extracted leaves it holds. Rows marked model compare the Verilog-A model of the loop with the transistors, rows marked RTL simulate logic/sar.sv in Icarus, and rows marked routed layout read the SAR after the OpenROAD flow. Each figure is the worst over the run's corners (tt, slow and fast) and RBIAS values unless a corner is named. The mismatch rows take 20 samples at each of the three corners.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ The following table gives the other targets.
 | `make crossings` | the block benches at the crossed corners, outside CI |
 | `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
 
-`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the layout with its merged netlists, the tables and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. With Magic's netlists of the drawn leaves, where every finger and dummy is a device, CI took 27 minutes 55 seconds on commit 2be2861, over the 25-minute budget. The whole-circuit benches now simulate the leaves with exactly parallel fingers merged, which runs a power-up calibration about three times as fast with the same figures, and the power-up and model runs stop once their figures are read (Design failures, note 33). `signoff run signoff/selbias.toml` alone took 11 minutes 53 seconds with six cores on commit f4a113c.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the layout with its merged netlists, the tables and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 15 minutes 37 seconds (937 s from its own clock) on a fresh clone of commit dc35f5b with an empty HOME, within the 25-minute budget, and every figure of the selbias run equalled that of the table in section 1. With Magic's netlists of the drawn leaves, where every finger and dummy is a device, CI took 27 minutes 55 seconds on commit 2be2861, over the 25-minute budget. The whole-circuit benches now simulate the leaves with exactly parallel fingers merged, which runs a power-up calibration about three times as fast with the same figures, and the power-up and model runs stop once their figures are read (Design failures, note 33). `signoff run signoff/selbias.toml` alone took 11 minutes 53 seconds with six cores on commit f4a113c.
 
 ## 4 Sign-off
 
