@@ -1,4 +1,7 @@
-* case, extracted by Magic
+* ==============================================================================
+* merge_fingers.spice : hand-written case in Magic's netlist form
+* ==============================================================================
+
 .subckt case VDD VSS IN OUT BIAS
 X0 OUT IN mid VSS sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=1u l=0.5u pre_layout=0
 X1 mid IN OUT VSS sg13_lv_nmos ad=0.3p pd=2u as=0.5p ps=3u w=1u l=0.5u pre_layout=0
