@@ -2,8 +2,8 @@
 * bank_control.sp : switches, hold, cascode bias and clamps of the bank
 * ==============================================================================
 
-.subckt bank_control VDDA VSS PD PDB CALEN HALFEN HOLD IMASTER HALF ICAL
-+ VGN VGP VGPS VBNC VBPC DCP DCAL
+.subckt bank_control VDDA VSS PD PDB CALEN HALFEN RANGE RANGEB HOLD IMASTER HALF ICAL
++ GNIN2 VGN VGP VGPS VBNC VBPC DCP DCAL
 
 * The hold takes both output gate lines off their mirrors and clamps them to
 * their off rails, the sinks' VGN to VSS and the sources' VGPS to VDDA. The
@@ -61,6 +61,16 @@ XCI_P    calen_n CALEN   VDDA    VDDA sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34
 XNH_D    HALF    HALF    VSS     VSS  sg13_lv_nmos w=1u     l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; weak inversion at 0.09 uA
 XNH_M    nh      HALF    VSS     VSS  sg13_lv_nmos w=1u     l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSW_H    ICAL    HALFEN  nh      VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Range switches
+* With RANGE high the second input unit and a second half-LSB diode join
+* their lines, so the copies and the half-LSB sink carry half as much. With
+* RANGE low both gates are clamped and their lines see drain junctions only.
+XSR_G    GNIN2   RANGE   IMASTER VSS  sg13_lv_nmos w=4u     l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XSW_G, 1.5 pF of unit gate
+XSR_C    GNIN2   RANGEB  VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNH_D2   HALF    hg2     VSS     VSS  sg13_lv_nmos w=1u     l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches XNH_D
+XSR_H    hg2     RANGE   HALF    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSR_HC   hg2     RANGEB  VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Cascode bias
 * Both diodes are fed from uncascoded taps of the master, each near a quarter

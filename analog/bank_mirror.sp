@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt bank_mirror VDDA VSS DIN DCP ISNK0 ISNK1 ISNK2 ISNK3 DPIN ISRC0 ISRC1 DCAL
-+ GNIN GNCP GNS0 GNS1 GNS2 GNS3 GPIN GPS0 GPS1 GPCAL
++ GNIN GNIN2 GNCP GNS0 GNS1 GNS2 GNS3 GPIN GPS0 GPS1 GPCAL
 + CN CNS0 CNS1 CNS2 CNS3 CP CPS0 CPS1 CPCAL
 
 * Every unit gate and every output cascode gate has its own port, so the
@@ -13,7 +13,9 @@
 * of the former 39.6u/8.5u unit at the same W/L, for the sink to copy ratio
 * NMOS input unit 27u/6.5u, 0.29 of the copy's area, so IMASTER keeps its load
 * NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
-* PMOS unit 30.8u/2.83u, gm/ID 12 at 10 uA, twice the first unit's area
+* PMOS unit 53.4u/4.9u, gm/ID 12 at 10 uA, three times the area of the former
+* 30.8u/2.83u unit at the same W/L. Four times the area put the VGP pole
+* past the settling row of the calibration copy.
 * PMOS cascode 24u/1u, gm/ID 16
 
 * NMOS input branch
@@ -23,6 +25,12 @@ XNC_IN   DIN     CN      nin     VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p
 * reach the copy's VGS at the same current. Two wide fingers keep that ratio
 * within 2.5% over the corners, where narrow ones drift by about 9%.
 XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u
+
+* Range unit
+* Its gate is switched in bank_control, so with RANGE low it is off and DIN
+* sees only the cascode's drain junction.
+XNC_IN2  DIN     CN      nin2    VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u
+XNU_IN2  nin2    GNIN2   VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u
 
 * NMOS copy into the PMOS input branch
 XNC_CP   DCP     CN      ncp     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u
@@ -39,17 +47,17 @@ XNC_S3   ISNK3   CNS3    ns3     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p
 XNU_S3   ns3     GNS3    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 
 * PMOS input branch
-XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
 XPC_IN   DPIN    CP      pin     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * PMOS sources
-XPU_S0   ps0     GPS0    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPU_S0   ps0     GPS0    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
 XPC_S0   ISRC0   CPS0    ps0     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XPU_S1   ps1     GPS1    VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPU_S1   ps1     GPS1    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
 XPC_S1   ISRC1   CPS1    ps1     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * Calibration copy
-XPU_CAL  pcal    GPCAL   VDDA    VDDA sg13_lv_pmos w=30.8u  l=2.83u ng=6 as=7.39p ad=5.85p ps=43.9u pd=33.1u
+XPU_CAL  pcal    GPCAL   VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
 XPC_CAL  DCAL    CPCAL   pcal    VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 .ends bank_mirror

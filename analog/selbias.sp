@@ -8,7 +8,7 @@
 * while READY is low.
 
 .subckt selbias VDDA VSS VDDD VREF RBIAS ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 CLK SLEEP READY
-+ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_CODE4 L_CODE5 L_CODE6 L_PD L_CALEN L_HALFEN L_CMPCLK L_READY
++ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_CODE4 L_CODE5 L_CODE6 L_PD L_CALEN L_HALFEN L_CMPCLK L_READY L_RANGE
 + L_CMP L_RSTN L_CLK L_SLEEP
 
 * Reference and POR
@@ -19,7 +19,7 @@ XPOR     VDDA VSS ipor rstn por
 XDAC     VDDA VSS vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
 
 * Mirror bank
-XBANK    VDDA VSS pd pd_n calen halfen ready_n imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS bank
+XBANK    VDDA VSS pd pd_n calen halfen range range_n ready_n imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS bank
 
 * Comparator
 XCMP     VDDA VSS RBIAS VREF cmpclk cmp comparator
@@ -42,6 +42,8 @@ XICK1    VDDA VSS L_CMPCLK cmpclk_n  iface_inv
 XICK2    VDDA VSS cmpclk_n cmpclk    iface_inv
 XIRD1    VDDA VSS L_READY  ready_n   iface_inv
 XIRD2    VDDA VSS ready_n  READY     iface_inv
+XIRG1    VDDA VSS L_RANGE  range_n   iface_inv
+XIRG2    VDDA VSS range_n  range     iface_inv
 
 * To the logic
 XOCM1    VDDD VSS cmp      cmp_n     iface_inv

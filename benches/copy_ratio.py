@@ -7,6 +7,7 @@ from measure.signals import MeasureError, value_at, worst
 
 VREF = 0.6
 TOP_CODE = 127
+RANGE_CODE = 40
 SINKS = ("i(vsnk0)", "i(vsnk1)", "i(vsnk2)", "i(vsnk3)")
 SOURCES = ("i(vsrc0)", "i(vsrc1)")
 CAL = "i(vcal)"
@@ -61,11 +62,16 @@ def halfen_on(plot):
     return bool(plot.vector("v(halfen)")[-1] > plot.vector("v(vdda)")[-1] / 2)
 
 
-def check_state(plot, index, code, halfen=False):
-    found = (plot_code(plot), halfen_on(plot))
-    if found != (code, halfen):
-        raise MeasureError(f"plot {index} ran code {found[0]} with HALFEN {'on' if found[1] else 'off'}, "
-                           f"expected code {code} with HALFEN {'on' if halfen else 'off'}")
+def plot_range(plot):
+    return int(plot.vector("v(range)")[-1] > plot.vector("v(vdda)")[-1] / 2)
+
+
+def check_state(plot, index, code, halfen=False, range_bit=0):
+    found = (plot_code(plot), halfen_on(plot), plot_range(plot))
+    if found != (code, halfen, range_bit):
+        raise MeasureError(f"plot {index} ran code {found[0]} with HALFEN {'on' if found[1] else 'off'} "
+                           f"and RANGE {found[2]}, expected code {code} with HALFEN "
+                           f"{'on' if halfen else 'off'} and RANGE {range_bit}")
 
 
 # ==============================================================================
@@ -78,9 +84,15 @@ def needed_code(master, rbias):
     return 64 * VREF / (rbias * master)
 
 
+def search_range(master, rbias):
+    # The search sets RANGE where full gain would need a code below 40
+    return int(needed_code(master, rbias) < RANGE_CODE)
+
+
 def check_trimmed(plot, index, master, rbias, step=0, halfen=False):
     # ngspice rounds the same value, printed to fewer digits
-    exact = needed_code(master, rbias)
+    range_bit = search_range(master, rbias)
+    exact = needed_code(master, rbias) * (1 + range_bit)
     if not 0.5 <= exact < TOP_CODE + 0.5 - step:
         raise MeasureError(f"{rbias / 1e3:g} kohm needs code {exact:.2f}"
                            f"{f' plus {step}' if step else ''}, outside the DAC's 1 to {TOP_CODE}")
@@ -88,7 +100,7 @@ def check_trimmed(plot, index, master, rbias, step=0, halfen=False):
     if abs(code - exact) > 0.5 + 1e-6:
         raise MeasureError(f"plot {index} ran code {code + step}, but {rbias / 1e3:g} kohm needs "
                            f"{exact:.2f}{f' plus {step}' if step else ''}")
-    check_state(plot, index, code + step, halfen)
+    check_state(plot, index, code + step, halfen, range_bit)
     return code
 
 
@@ -137,6 +149,8 @@ def main():
     report.figure("source_pct", worst_ratio(states, SOURCES))
     report.figure("code_48k", code_48k)
     report.figure("code_72k", code_72k)
+    report.figure("range_48k", search_range(master, 48e3))
+    report.figure("range_72k", search_range(master, 72e3))
     report.figure("half_lsb_step", half_lsb_step(plot_72k, halved, stepped))
 
 

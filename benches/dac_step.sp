@@ -16,6 +16,7 @@ selbias dac_step: calibration copy after code steps of 32
 .param tup   = 31u
 .param tedge = 5n
 .param pin   = 0
+.param range = 0
 
 VDDA   vdda     0        PWL(0 0 10u {vdd})
 
@@ -54,6 +55,11 @@ RHE    halfen_s l_halfen 1k
 XIHE1  vdda     0        l_halfen halfen_n iface_inv
 XIHE2  vdda     0        halfen_n halfen   iface_inv
 
+VRG    range_s  0        {vddd*range}
+RRG    range_s  l_range  1k
+XIRG1  vdda     0        l_range  range_n  iface_inv
+XIRG2  vdda     0        range_n  range    iface_inv
+
 * ------------------------------------------------------------------------------
 * Reference, DAC and bank
 * HOLD follows CALEN, as at the top level.
@@ -61,7 +67,7 @@ XIHE2  vdda     0        halfen_n halfen   iface_inv
 
 XREF   vdda 0 pd pd_n vbp vbpc vbn ipor vbn ref_core
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pd_n calen halfen calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pd_n calen halfen range range_n calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
 
 * ------------------------------------------------------------------------------
 * Calibration copy load

@@ -9,7 +9,7 @@ import numpy as np
 from measure import report
 from measure.signals import MeasureError
 
-from .copy_ratio import check_state, check_trimmed, load_plots, plot_code
+from .copy_ratio import check_state, check_trimmed, load_plots, plot_code, search_range
 
 RAW_NAME = "noise.raw"
 RBIAS = 60e3
@@ -96,7 +96,7 @@ def main():
     master = sink_current(master_plot, 0)
     check_trimmed(trimmed_plot, 1, master, RBIAS)
     output = sink_current(trimmed_plot, 1)
-    step = master / 64
+    step = master / 64 / (1 + search_range(master, RBIAS))
     target = VREF / RBIAS
     if abs(output - target) > step:
         raise MeasureError(f"the sink carries {output * 1e6:.3f} uA at code {plot_code(trimmed_plot)}, "

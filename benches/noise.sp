@@ -22,7 +22,8 @@ selbias noise: output current noise of one sink after calibration
 .param rbias  = 60e3
 .param target = {0.6/rbias}
 .param i0     = 0
-.param code   = {i0 > 0 ? min(127, floor(64*target/i0 + 0.5)) : 64}
+.param range  = {i0 > 0 ? (40*i0 > 64*target ? 1 : 0) : 0}
+.param code   = {i0 > 0 ? min(127, floor(64*(1+range)*target/i0 + 0.5)) : 64}
 
 * ------------------------------------------------------------------------------
 * Supply and logic inputs
@@ -70,13 +71,18 @@ RHE    halfen_s l_halfen 1k
 XIHE1  vdda     0        l_halfen halfen_n iface_inv
 XIHE2  vdda     0        halfen_n halfen   iface_inv
 
+VRG    range_s  0        {vddd*range}
+RRG    range_s  l_range  1k
+XIRG1  vdda     0        l_range  range_n  iface_inv
+XIRG2  vdda     0        range_n  range    iface_inv
+
 * ------------------------------------------------------------------------------
 * Reference, DAC and bank
 * ------------------------------------------------------------------------------
 
 XREF   vdda 0 pd pd_n vbp vbpc vbn ipor vbn ref_core
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pd_n calen halfen calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pd_n calen halfen range range_n calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
 
 * ------------------------------------------------------------------------------
 * Output loads
@@ -115,7 +121,7 @@ HSENSE sense    0        VSNK0    1
 .control
 set num_threads=1
 option sparse
-set probes = ( i(vsnk0) v(vdda) v(halfen)
+set probes = ( i(vsnk0) v(vdda) v(halfen) v(range)
 +              v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4) v(code_n5) v(code_n6) )
 
 * Code 64

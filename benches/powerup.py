@@ -39,6 +39,7 @@ def calibration(plot, vddd):
     t = plot.time
     instant = verify_instant(plot, vddd)
     code = code_at(plot, instant, vddd)
+    range_bit = int(logic_level(t, plot.vector("v(l_range)"), instant, vddd))
     if code == 0:
         raise MeasureError("calibration ended at code 0, so no step can be taken from it")
 
@@ -46,7 +47,7 @@ def calibration(plot, vddd):
     vref = signals.value_at(t, plot.vector("v(vref)"), instant)
     step = pin / code
     ready = ready_time(plot, vddd)
-    return {"instant": instant, "code": code, "pin": pin, "vref": vref, "step": step, "ready": ready}
+    return {"instant": instant, "code": code, "range": range_bit, "pin": pin, "vref": vref, "step": step, "ready": ready}
 
 
 # ==============================================================================
@@ -83,6 +84,7 @@ def main():
     early_peak = peak_ratio(plot.time, output_traces(plot), currents, plot.time[0], result["ready"])
 
     report.figure("code", result["code"])
+    report.figure("range", result["range"])
     report.figure("loop_error_lsb", abs(result["pin"] - result["vref"]) / result["step"])
     report.figure("error_pct", abs(worst_error))
     report.figure("error_signed_pct", worst_error)

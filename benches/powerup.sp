@@ -30,7 +30,7 @@ VSLEEP sleep_src 0 0
 .control
 set num_threads=1
 save v(rbias) v(vref) v(vdda) i(vdda) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1)
-+    v(l_ready) v(l_halfen) v(l_calen) v(l_rstn) v(l_pd)
++    v(l_ready) v(l_range) v(l_halfen) v(l_calen) v(l_rstn) v(l_pd)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
 tran 10n 58u 0 20n uic
 write powerup.raw

@@ -50,7 +50,7 @@ CSRC1  src1 0 1p
 * ------------------------------------------------------------------------------
 
 XDUT vdda 0 vddd vref rbias snk0 snk1 snk2 snk3 src0 src1 clk sleep ready
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_pd l_calen l_halfen l_cmpclk l_ready
++ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_pd l_calen l_halfen l_cmpclk l_ready l_range
 + l_cmp l_rstn l_clk l_sleep selbias
 
 * ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ selbias startup: reference core from zero on the supply ramp
 * ramp as the logic inverters would. HOLD follows CALEN, as at the top level.
 
 .param tramp = 10u
+.param range = 0
 
 VDDA   vdda     0        PWL(0 0 {tramp} {vdd})
 
@@ -30,6 +31,11 @@ VHE    halfen_s 0        0
 RHE    halfen_s l_halfen 1k
 XIHE1  vdda     0        l_halfen halfen_n iface_inv
 XIHE2  vdda     0        halfen_n halfen   iface_inv
+
+VRG    range_s  0        {vddd*range}
+RRG    range_s  l_range  1k
+XIRG1  vdda     0        l_range  range_n  iface_inv
+XIRG2  vdda     0        range_n  range    iface_inv
 
 * ------------------------------------------------------------------------------
 * Code 64
@@ -68,7 +74,7 @@ XCTRL  vdda     0        pd       pdb      vbp      vbpc     vbn      vbnc     i
 * The DAC's unit gates are the load on VBP and VBPC.
 
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pdb calen halfen calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pdb calen halfen range range_n calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
 
 * ------------------------------------------------------------------------------
 * Output and POR loads

@@ -2,7 +2,8 @@
 # untrimmed.py : output error and drift at the reset code
 # ==============================================================================
 
-from benches.copy_ratio import SINKS, VREF, check_state, load_plots, needed_code, output_current, plot_code
+from benches.copy_ratio import (SINKS, VREF, check_state, load_plots, needed_code, output_current, plot_code,
+                                search_range)
 from measure import report
 from measure.signals import MeasureError
 
@@ -23,7 +24,8 @@ def drift(cold, room, hot):
 
 def trimmed_code(master):
     # ngspice rounds with floor(x + 0.5)
-    return min(127, int(needed_code(master, NOMINAL_RBIAS) + 0.5))
+    range_bit = search_range(master, NOMINAL_RBIAS)
+    return min(127, int(needed_code(master, NOMINAL_RBIAS) * (1 + range_bit) + 0.5)), range_bit
 
 
 def drift_after_trim(cold, hot):
@@ -49,11 +51,12 @@ def main():
     report.figure("error_pct", 100 * (untrimmed / (VREF / NOMINAL_RBIAS) - 1))
     report.figure("drift_pct", drift(*(output_current(plot, SINKS[0]) for plot in (cold_plot, room_plot, hot_plot))))
 
-    code = trimmed_code(master)
+    code, range_bit = trimmed_code(master)
     for index, plot in enumerate(trimmed_plots, start=5):
-        check_state(plot, index, code)
+        check_state(plot, index, code, range_bit=range_bit)
     cold, _, hot = (output_current(plot, SINKS[0]) for plot in trimmed_plots)
     report.figure("trimmed_code", code)
+    report.figure("trimmed_range", range_bit)
     report.figure("drift_after_trim_pct_per_k", drift_after_trim(cold, hot))
     for name, rbias in RBIAS_VALUES.items():
         report.figure(name, round(needed_code(master, rbias), 2))

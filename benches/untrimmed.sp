@@ -16,7 +16,8 @@ selbias untrimmed: outputs at the reset code, corner and temperature sweep
 .param d0     = 54
 .param master = 0
 .param i0     = 0
-.param code   = {master > 0 ? 64 : (i0 > 0 ? min(127, floor(64*0.6/(60e3*i0) + 0.5)) : d0)}
+.param range  = {master > 0 ? 0 : (i0 > 0 ? (40*i0*60e3 > 64*0.6 ? 1 : 0) : 0)}
+.param code   = {master > 0 ? 64 : (i0 > 0 ? min(127, floor(64*(1+range)*0.6/(60e3*i0) + 0.5)) : d0)}
 
 * ------------------------------------------------------------------------------
 * Supply and logic inputs
@@ -63,6 +64,11 @@ RHE    halfen_s l_halfen 1k
 XIHE1  vdda     0        l_halfen halfen_n iface_inv
 XIHE2  vdda     0        halfen_n halfen   iface_inv
 
+VRG    range_s  0        {vddd*range}
+RRG    range_s  l_range  1k
+XIRG1  vdda     0        l_range  range_n  iface_inv
+XIRG2  vdda     0        range_n  range    iface_inv
+
 * ------------------------------------------------------------------------------
 * Reference, DAC and bank
 * HOLD is low, so the sink gates sit on IMASTER while the copy is on.
@@ -70,7 +76,7 @@ XIHE2  vdda     0        halfen_n halfen   iface_inv
 
 XREF   vdda 0 pd pd_n vbp vbpc vbn ipor vbn ref_core
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pd_n calen halfen 0 imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pd_n calen halfen range range_n 0 imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
 
 * ------------------------------------------------------------------------------
 * Output loads
@@ -97,7 +103,7 @@ VPOR   ipor     0        0.6
 
 .control
 set num_threads=1
-set probes = ( i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vcal) v(vdda) v(halfen)
+set probes = ( i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vcal) v(vdda) v(halfen) v(range)
 +              v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4) v(code_n5) v(code_n6) )
 
 * D0 at the corner

@@ -74,10 +74,10 @@ NMOS = {
     "dummy":      (6.6, 11.33),
     "line_pitch": 0.8,
     # unit, gate, finger width, length
-    "units":      [("IN", "GNIN", 13.5, 6.5), ("CP", "GNCP", 6.6, 11.33),
+    "units":      [("IN", "GNIN", 13.5, 6.5), ("IN2", "GNIN2", 13.5, 6.5), ("CP", "GNCP", 6.6, 11.33),
                    ("S0", "GNS0", 6.6, 11.33), ("S1", "GNS1", 6.6, 11.33),
                    ("S2", "GNS2", 6.6, 11.33), ("S3", "GNS3", 6.6, 11.33)],
-    "lower":      ["S2", "S0", "CP", "S1", "S3", "S3", "S1", "CP", "S0", "S2", "IN",
+    "lower":      ["S2", "S0", "CP", "S1", "S3", "S3", "S1", "CP", "S0", "S2", "IN", "IN2",
                    "S1", "S3", "S2", "CP", "S0", "S0", "CP", "S2", "S3", "S1"],
     # unit, width, length, fingers, gate, drain, side, order from the channel
     "cascodes":   [("IN",  5.08,  1.0, 2, "CN",    "DIN",   "up",   0),
@@ -85,17 +85,19 @@ NMOS = {
                    ("S3",  10.16, 2.0, 2, "CNS3",  "ISNK3", "up",   2),
                    ("S0",  10.16, 2.0, 2, "CNS0",  "ISNK0", "down", 0),
                    ("S1",  10.16, 2.0, 2, "CNS1",  "ISNK1", "down", 1),
-                   ("S2",  10.16, 2.0, 2, "CNS2",  "ISNK2", "down", 2)],
+                   ("S2",  10.16, 2.0, 2, "CNS2",  "ISNK2", "down", 2),
+                   ("IN2", 5.08,  1.0, 2, "CN",    "DIN",   "down", 3)],
 }
 
 PMOS = {
     "name":       "p",
     "pmos":       True,
-    "dummy":      (5.13, 2.83),
+    "dummy":      (5.34, 4.9),
     "line_pitch": 0.5,
-    "units":      [("IN", "GPIN", 5.13, 2.83), ("S0", "GPS0", 5.13, 2.83),
-                   ("S1", "GPS1", 5.13, 2.83), ("CAL", "GPCAL", 5.13, 2.83)],
-    "lower":      ["S1", "IN", "CAL", "S0", "S0", "CAL", "IN", "S1", "S1", "IN", "CAL", "S0"],
+    "units":      [("IN", "GPIN", 5.34, 4.9), ("S0", "GPS0", 5.34, 4.9),
+                   ("S1", "GPS1", 5.34, 4.9), ("CAL", "GPCAL", 5.34, 4.9)],
+    "lower":      ["S1", "IN", "CAL", "S0", "S0", "CAL", "IN", "S1", "S1", "IN",
+                   "CAL", "S0", "S0", "CAL", "IN", "S1", "S1", "IN", "CAL", "S0"],
     "cascodes":   [("IN",  6.0,   1.0, 4, "CP",    "DPIN",  "up",   0),
                    ("S0",  6.0,   1.0, 4, "CPS0",  "ISRC0", "up",   1),
                    ("S1",  6.0,   1.0, 4, "CPS1",  "ISRC1", "down", 0),
@@ -344,6 +346,7 @@ def draw_array(library, top, spec, x0, y0):
     above = tracks_y[-1] + TRACK_WIDTH / 2 + 1.0 + DIFFUSION
     below = tracks_y[0] - TRACK_WIDTH / 2 - 1.0 - DIFFUSION
     gate_lines = {}
+    drain_lines = {}
     for unit, cascode_width, cascode_length, fingers, gate, drain, side, order in groups:
         if side == "up":
             origin = above
@@ -375,7 +378,7 @@ def draw_array(library, top, spec, x0, y0):
         # Drain strap and gate line out to the labels
         drain_y = row.y(cascode_length + PAD_Y)
         box(top, METAL1, cascode_x + left, drain_y - PAD_HALF, label_end, drain_y + PAD_HALF)
-        label(top, METAL1, drain, label_end - 1.0, drain_y - PAD_HALF, label_end, drain_y + PAD_HALF)
+        drain_lines.setdefault(drain, []).append(drain_y)
         gate_y = row.y(cascode_length / 2)
         box(top, METAL1, cascode_x, gate_y - LINE_WIDTH / 2, label_end, gate_y + LINE_WIDTH / 2)
         gate_lines.setdefault(gate, []).append(gate_y)
@@ -392,6 +395,16 @@ def draw_array(library, top, spec, x0, y0):
                 max(heights) + 0.15)
         y = heights[0]
         label(top, METAL1, gate, label_end - 1.0, y - LINE_WIDTH / 2, label_end, y + LINE_WIDTH / 2)
+
+    # Cascode drains that share a port, the input and range units on DIN
+    for drain, heights in drain_lines.items():
+        if len(heights) > 1:
+            x = label_end - 0.4
+            for y in heights:
+                via1(top, x, y)
+            box(top, METAL2, x - TRACK_WIDTH / 2, min(heights) - 0.15, x + TRACK_WIDTH / 2, max(heights) + 0.15)
+        y = heights[0]
+        label(top, METAL1, drain, label_end - 1.0, y - PAD_HALF, label_end, y + PAD_HALF)
 
     assert above < y1 - MARGIN and below > y0 + MARGIN, "the cascodes do not fit beside the array"
     return x1, y1
