@@ -62,11 +62,11 @@ AIN  [l_cmp l_sleep l_rstn l_clk] [d_cmp d_sleep d_rstn d_clk] to_logic
 .model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
 
 ASAR [d_cmp d_sleep d_rstn d_clk]
-+    [d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++    [d_range d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +    null sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
-AOUT [d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+    [l_cmpclk l_halfen l_calen l_pd l_ready l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0]
+AOUT [d_range d_cmpclk d_halfen d_calen d_pd d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++    [l_range l_cmpclk l_halfen l_calen l_pd l_ready l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0]
 +    from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n

@@ -10,6 +10,7 @@ module sar #(
     input  logic       sleep,
     input  logic       cmp,
     output logic [6:0] code,
+    output logic       range,
     output logic       ready,
     output logic       pd,
     output logic       cal_en,
@@ -20,13 +21,18 @@ module sar #(
     typedef enum logic [2:0] {
         START  = 3'd0,
         SETTLE = 3'd1,
-        SEARCH = 3'd2,
-        VERIFY = 3'd3,
-        DONE   = 3'd4
+        COARSE = 3'd2,
+        SEARCH = 3'd3,
+        VERIFY = 3'd4,
+        DONE   = 3'd5
     } state_t;
 
     localparam logic [2:0] SETTLE_LAST = 3'd7;
+    localparam logic [2:0] COARSE_LAST = 3'd1;
     localparam logic [2:0] BIT_MSB     = 3'd6;
+
+    localparam logic [6:0] RANGE_CODE  = 7'd40;
+    localparam logic [6:0] SEARCH_CODE = 7'd64;
 
     // Reset synchroniser
     logic [1:0] sync_q;
@@ -39,12 +45,15 @@ module sar #(
     assign rst_sync_n = sync_q[1];
 
     // Search registers
-    // count holds the settle cycles in SETTLE and the bit under test in SEARCH.
+    // count holds the settle cycles in SETTLE and COARSE and the bit under
+    // test in SEARCH.
     state_t     state;
     logic [2:0] count;
     logic [6:0] code_q;
+    logic       range_q;
     logic [6:0] bit_mask;
     logic [6:0] trial;
+    logic       range_live;
 
     // Live trial code
     // The bit under test follows cmp directly and the next lower bit is set,
@@ -52,20 +61,39 @@ module sar #(
     assign bit_mask = 7'b1 << count;
     assign trial    = (code_q & ~bit_mask) | (cmp ? bit_mask : 7'b0) | (bit_mask >> 1);
 
+    // Live range
+    // The range strobe on the last settle edge compares the pin at code 40
+    // with full gain, and cmp low (pin above VREF) selects half gain. RANGE
+    // follows the held decision from that edge and is registered at the end
+    // of the first COARSE cycle, so the mirror and the DAC get both COARSE
+    // cycles to settle at code 64 before bit 6 is compared.
+    assign range_live = (state == COARSE && count == 3'd0) ? ~cmp : range_q;
+
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            state  <= START;
-            count  <= 3'd0;
-            code_q <= D0;
+            state   <= START;
+            count   <= 3'd0;
+            code_q  <= D0;
+            range_q <= 1'b0;
         end else begin
             case (state)
                 START: begin
                     state  <= SETTLE;
                     count  <= 3'd0;
-                    code_q <= 7'b1000000;
+                    code_q <= RANGE_CODE;
                 end
                 SETTLE: begin
                     if (count == SETTLE_LAST) begin
+                        state  <= COARSE;
+                        count  <= 3'd0;
+                        code_q <= SEARCH_CODE;
+                    end else begin
+                        count <= count + 3'd1;
+                    end
+                end
+                COARSE: begin
+                    range_q <= range_live;
+                    if (count == COARSE_LAST) begin
                         state <= SEARCH;
                         count <= BIT_MSB;
                     end else begin
@@ -84,19 +112,23 @@ module sar #(
 
     // Outputs
     assign code    = (state == SEARCH) ? trial : code_q;
-    assign cal_en  = (state == SETTLE) || (state == SEARCH) || (state == VERIFY);
-    assign half_en = (state == SETTLE) || (state == SEARCH);
+    assign range   = range_live;
+    assign cal_en  = (state == SETTLE) || (state == COARSE) || (state == SEARCH) || (state == VERIFY);
+    assign half_en = (state == SETTLE) || (state == COARSE) || (state == SEARCH);
     assign ready   = (state == DONE);
     assign pd      = sleep & ready;
 
     // Comparator clock gate
-    // The enable covers the last settle cycle, so the first comparison (bit 6
-    // at code 64) fires on the edge that enters SEARCH. The verify cycle ends
-    // with the last pulse.
+    // The enable covers the last settle cycle, so the range is decided on the
+    // edge that enters COARSE. It is low in the first COARSE cycle, which keeps
+    // the range decision in the comparator's latch, and high in the second, so
+    // bit 6 at code 64 is compared on the edge that enters SEARCH. The verify
+    // cycle ends with the last pulse.
     logic gate_en;
     logic gate_q;
 
     assign gate_en = ((state == SETTLE) && (count == SETTLE_LAST))
+                   || ((state == COARSE) && (count == COARSE_LAST))
                    || (state == SEARCH) || (state == VERIFY);
 
     always_latch

@@ -4,11 +4,11 @@
 
 module sar_cosim (
     input  logic [3:0]  in,
-    output logic [11:0] out
+    output logic [12:0] out
 );
 
     // in = {cmp, sleep, rst_n, clk}
-    // out = {cmp_clk, half_en, cal_en, pd, ready, code[6:0]}
+    // out = {range, cmp_clk, half_en, cal_en, pd, ready, code[6:0]}
     sar u_sar (
         .clk     (in[0]),
         .rst_n   (in[1]),
@@ -19,7 +19,8 @@ module sar_cosim (
         .pd      (out[8]),
         .cal_en  (out[9]),
         .half_en (out[10]),
-        .cmp_clk (out[11])
+        .cmp_clk (out[11]),
+        .range   (out[12])
     );
 
 endmodule

@@ -22,14 +22,16 @@ PERIOD = 1e-6
 EDGE_TOLERANCE = 50e-9
 
 RESET_CODE = 54
+RANGE_CODE = 40
 SEARCH_START_CODE = 64
 
 # Rising clk edges counted from the release of rst_n
 EDGE_CAL_START = 3
-EDGE_FIRST_COMPARISON = 11
-EDGE_VERIFY = 18
-EDGE_READY = 19
-COMPARATOR_PULSES = EDGE_READY - EDGE_FIRST_COMPARISON + 1
+EDGE_RANGE = 11
+EDGE_FIRST_BIT = 13
+EDGE_VERIFY = 20
+EDGE_READY = 21
+PULSE_EDGES = [EDGE_RANGE] + list(range(EDGE_FIRST_BIT, EDGE_READY + 1))
 
 LOAD_FAILURE = re.compile(r"failed to load simulation binary|cannot open shared library", re.IGNORECASE)
 
@@ -103,18 +105,20 @@ def sample(time, values, instant):
 # Search with fixed comparator patterns
 # ==============================================================================
 # The cmp source is inverted on its way to the logic. Level 0 gives cmp = 1
-# (pin below VREF, every bit kept), and the 2 us square wave gives decisions
-# 1, 0, 1, 0, 1, 0, 1 from bit 6 down.
+# (pin below VREF, full gain and every bit kept). The 2 us square wave gives
+# cmp = 1 at the range decision and decisions 1, 0, 1, 0, 1, 0, 1 from bit 6
+# down, and its inverse gives half gain and the opposite bits.
 
 CASES = [
-    pytest.param(0.0, 0.0, 127, id="cmp_always_1"),
-    pytest.param(VDDD, VDDD, 0, id="cmp_always_0"),
-    pytest.param(0.0, VDDD, 0b1010101, id="cmp_alternating"),
+    pytest.param(0.0, 0.0, 0, 127, id="cmp_always_1"),
+    pytest.param(VDDD, VDDD, 1, 0, id="cmp_always_0"),
+    pytest.param(0.0, VDDD, 0, 0b1010101, id="cmp_alternating"),
+    pytest.param(VDDD, 0.0, 1, 0b0101010, id="cmp_alternating_inverse"),
 ]
 
 
-@pytest.mark.parametrize("cmp_low, cmp_high, expected_code", CASES)
-def test_search(tmp_path, library, cmp_low, cmp_high, expected_code):
+@pytest.mark.parametrize("cmp_low, cmp_high, expected_range, expected_code", CASES)
+def test_search(tmp_path, library, cmp_low, cmp_high, expected_range, expected_code):
     result = run_deck(tmp_path, library, cmp_low, cmp_high)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
@@ -122,7 +126,7 @@ def test_search(tmp_path, library, cmp_low, cmp_high, expected_code):
 
     data = read_data(tmp_path / DATA_NAME)
     time = data["time"]
-    assert time[-1] > 24.9e-6
+    assert time[-1] > 26.9e-6
 
     # Clock edges after reset release
     release = edges(time, level(data, "rst_n"))
@@ -161,19 +165,27 @@ def test_search(tmp_path, library, cmp_low, cmp_high, expected_code):
     cmp_clk = level(data, "cmp_clk_b")
     pulse_rise = edges(time, cmp_clk)
     pulse_fall = edges(time, cmp_clk, rising=False)
-    assert len(pulse_rise) == COMPARATOR_PULSES
-    assert len(pulse_fall) == COMPARATOR_PULSES
-    expected_rise = clock[EDGE_FIRST_COMPARISON - 1:EDGE_READY]
+    assert len(pulse_rise) == len(PULSE_EDGES)
+    assert len(pulse_fall) == len(PULSE_EDGES)
+    expected_rise = np.array([clock_edge(number) for number in PULSE_EDGES])
     assert np.all(np.abs(pulse_rise - expected_rise) < EDGE_TOLERANCE)
     assert np.all(pulse_fall - pulse_rise > 0.4 * PERIOD)
 
     # Codes in reset, during settling and after ready
     code = code_of(data)
     assert sample(time, code, release[0] - 0.1e-6) == RESET_CODE
-    settle_middle = 0.5 * (clock_edge(EDGE_CAL_START) + clock_edge(EDGE_FIRST_COMPARISON))
-    assert sample(time, code, settle_middle) == SEARCH_START_CODE
+    settle_middle = 0.5 * (clock_edge(EDGE_CAL_START) + clock_edge(EDGE_RANGE))
+    assert sample(time, code, settle_middle) == RANGE_CODE
+    assert sample(time, code, clock_edge(EDGE_RANGE + 1)) == SEARCH_START_CODE
     held = code[time > ready_rise[0] + EDGE_TOLERANCE]
     assert np.all(held == expected_code), np.unique(held)
+
+    # Range low up to its decision, then held through sleep
+    range_bit = level(data, "range_b")
+    before = (time > release[0]) & (time < clock_edge(EDGE_RANGE))
+    assert not np.any(range_bit[before])
+    chosen = range_bit[time > clock_edge(EDGE_RANGE + 1) + EDGE_TOLERANCE]
+    assert np.all(chosen == bool(expected_range))
 
     # Power down follows sleep and ready
     sleep = level(data, "sleep")
