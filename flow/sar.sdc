@@ -32,7 +32,7 @@ set_timing_derate -late  1.05
 # 10 fF (the Liberty unit is pF).
 
 set async_inputs [get_ports {cmp sleep rst_n}]
-set data_outputs [get_ports {code[*] ready pd cal_en half_en}]
+set data_outputs [get_ports {code[*] range ready pd cal_en half_en}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

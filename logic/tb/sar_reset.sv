@@ -16,15 +16,17 @@ module sar_reset;
     localparam int MOST_LINES  = 40;
 
     // Rising clk edges counted from the release of rst_n
-    localparam int EDGE_SEARCH = 11;
-    localparam int EDGE_LAST   = 21;
+    localparam int EDGE_RANGE  = 11;
+    localparam int EDGE_SEARCH = 13;
+    localparam int EDGE_LAST   = 23;
 
     // States told apart by the outputs before reset
     localparam int SYNC_OR_START = 0;
     localparam int SETTLE        = 1;
-    localparam int SEARCH        = 2;
-    localparam int VERIFY        = 3;
-    localparam int DONE          = 4;
+    localparam int COARSE        = 2;
+    localparam int SEARCH        = 3;
+    localparam int VERIFY        = 4;
+    localparam int DONE          = 5;
 
     // =========================================================================
     // Design under test
@@ -35,7 +37,7 @@ module sar_reset;
     logic       sleep = 1'b0;
     logic       cmp   = 1'b0;
     logic [6:0] code;
-    logic       ready, pd, cal_en, half_en, cmp_clk;
+    logic       range, ready, pd, cal_en, half_en, cmp_clk;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -45,6 +47,7 @@ module sar_reset;
         .sleep   (sleep),
         .cmp     (cmp),
         .code    (code),
+        .range   (range),
         .ready   (ready),
         .pd      (pd),
         .cal_en  (cal_en),
@@ -60,20 +63,20 @@ module sar_reset;
     int    cases        = 0;
     int    lines        = 0;
     string case_name;
-    bit    reached [5];
+    bit    reached [6];
 
     task automatic count_unknown(input string when);
-        logic [11:0] outputs;
+        logic [12:0] outputs;
         int          found;
-        outputs = {cmp_clk, half_en, cal_en, pd, ready, code};
+        outputs = {range, cmp_clk, half_en, cal_en, pd, ready, code};
         found   = 0;
         foreach (outputs[index])
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) found++;
         unknown_bits += found;
         if (found > 0 && lines < MOST_LINES) begin
             lines++;
-            $display("UNKNOWN %s, %0d ns, %s: cmp_clk %b half_en %b cal_en %b pd %b ready %b code %b",
-                     case_name, $time, when, cmp_clk, half_en, cal_en, pd, ready, code);
+            $display("UNKNOWN %s, %0d ns, %s: range %b cmp_clk %b half_en %b cal_en %b pd %b ready %b code %b",
+                     case_name, $time, when, range, cmp_clk, half_en, cal_en, pd, ready, code);
         end
     endtask
 
@@ -113,11 +116,12 @@ module sar_reset;
         end
 
         if (level === 1'b0 || level === 1'b1) begin
-            if (ready === 1'b1)                           reached[DONE]          = 1'b1;
-            else if (cal_en === 1'b1 && half_en === 1'b0) reached[VERIFY]        = 1'b1;
-            else if (cal_en === 1'b1 && request < EDGE_SEARCH) reached[SETTLE]   = 1'b1;
-            else if (cal_en === 1'b1)                     reached[SEARCH]        = 1'b1;
-            else if (cal_en === 1'b0)                     reached[SYNC_OR_START] = 1'b1;
+            if (ready === 1'b1)                                reached[DONE]          = 1'b1;
+            else if (cal_en === 1'b1 && half_en === 1'b0)      reached[VERIFY]        = 1'b1;
+            else if (cal_en === 1'b1 && request < EDGE_RANGE)  reached[SETTLE]        = 1'b1;
+            else if (cal_en === 1'b1 && request < EDGE_SEARCH) reached[COARSE]        = 1'b1;
+            else if (cal_en === 1'b1)                          reached[SEARCH]        = 1'b1;
+            else if (cal_en === 1'b0)                          reached[SYNC_OR_START] = 1'b1;
         end
 
         // Reset and hold
@@ -128,10 +132,10 @@ module sar_reset;
             count_unknown("reset held");
         end
 
-        // Release, up to the first comparison
+        // Release, up to the range decision
         @(posedge clk);
         #200 rst_n = 1'b1;
-        for (int edge_count = 1; edge_count < EDGE_SEARCH; edge_count++) begin
+        for (int edge_count = 1; edge_count < EDGE_RANGE; edge_count++) begin
             @(posedge clk);
             #(SAMPLE);
             count_unknown($sformatf("edge %0d after release", edge_count));
@@ -159,7 +163,7 @@ module sar_reset;
             if (!reached[index])
                 $fatal(1, "no reset case started from state group %0d", index);
 
-        $display("%0d reset cases, 12 output bits each", cases);
+        $display("%0d reset cases, 13 output bits each", cases);
         $display("unknown_bits = %0d", unknown_bits);
         $finish;
     end
