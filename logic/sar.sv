@@ -62,11 +62,12 @@ module sar #(
     assign trial    = (code_q & ~bit_mask) | (cmp ? bit_mask : 7'b0) | (bit_mask >> 1);
 
     // Live range
-    // The range strobe on the last settle edge compares the pin at code 40
-    // with full gain, and cmp low (pin above VREF) selects half gain. RANGE
-    // follows the held decision from that edge and is registered at the end
-    // of the first COARSE cycle, so the mirror and the DAC get both COARSE
-    // cycles to settle at code 64 before bit 6 is compared.
+    // The strobe on the last settle edge compares the pin at code 40 with full
+    // gain, and cmp low (pin above VREF) selects half gain. RANGE follows the
+    // latched decision as soon as it arrives and is registered at the end of
+    // the first COARSE cycle, so the mirror and the DAC settle at code 64 over
+    // both COARSE cycles. A flop on the strobe edge would take the previous
+    // decision.
     assign range_live = (state == COARSE && count == 3'd0) ? ~cmp : range_q;
 
     always_ff @(posedge clk or negedge rst_sync_n)
