@@ -149,9 +149,9 @@ def main():
     report.figure("source_pct", worst_ratio(states, SOURCES))
     report.figure("code_48k", code_48k)
     report.figure("code_72k", code_72k)
+    report.figure("half_lsb_step", half_lsb_step(plot_72k, halved, stepped))
     report.figure("range_48k", search_range(master, 48e3))
     report.figure("range_72k", search_range(master, 72e3))
-    report.figure("half_lsb_step", half_lsb_step(plot_72k, halved, stepped))
 
 
 if __name__ == "__main__":

@@ -56,11 +56,11 @@ def main():
         check_state(plot, index, code, range_bit=range_bit)
     cold, _, hot = (output_current(plot, SINKS[0]) for plot in trimmed_plots)
     report.figure("trimmed_code", code)
-    report.figure("trimmed_range", range_bit)
     report.figure("drift_after_trim_pct_per_k", drift_after_trim(cold, hot))
     for name, rbias in RBIAS_VALUES.items():
         report.figure(name, round(needed_code(master, rbias), 2))
     report.figure("i0_ua", master * 1e6)
+    report.figure("trimmed_range", range_bit)
 
 
 if __name__ == "__main__":

@@ -21,9 +21,9 @@ CASES = ROOT / "tests" / "cases"
 # Both cases set I0 = 12 uA, so 48 kohm needs code 66.67 and 72 kohm 44.44.
 # The half-LSB sink takes 0.1 uA from ICAL and one code adds 0.2 uA.
 LOW = {"needed_48k": 66.67, "needed_72k": 44.44, "sink_pct": -0.6, "source_pct": 0.4, "code_48k": 67,
-       "code_72k": 44, "half_lsb_step": 0.5}
+       "code_72k": 44, "half_lsb_step": 0.5, "range_48k": 0, "range_72k": 0}
 HIGH = {"needed_48k": 66.67, "needed_72k": 44.44, "sink_pct": 0.7, "source_pct": -0.3, "code_48k": 67,
-        "code_72k": 44, "half_lsb_step": 0.5}
+        "code_72k": 44, "half_lsb_step": 0.5, "range_48k": 0, "range_72k": 0}
 
 
 def run_post(folder):

@@ -65,6 +65,7 @@ def powerup_columns(errors):
     columns["v(l_calen)"] = pulse(time, CAL_START, READY)
     columns["v(l_halfen)"] = pulse(time, CAL_START, VERIFY)
     columns["v(l_ready)"] = step(time, READY)
+    columns["v(l_range)"] = np.zeros_like(time)
     columns.update(code_columns(time, CODE))
     for name, error in zip(OUTPUTS, errors):
         columns[f"i({name})"] = np.full_like(time, -TARGET * (1 + error / 100))
@@ -80,6 +81,7 @@ def test_powerup_known_answer(tmp_path, errors, worst):
     folder = write_run(tmp_path / "run", "powerup.raw", powerup_columns(errors))
     values = figures(post("powerup", folder))
     assert values["code"] == CODE
+    assert values["range"] == 0
     # One step is the pin voltage over the code
     pin = 0.6 + LOOP_ERROR * 0.6 / CODE
     assert values["loop_error_lsb"] == pytest.approx(LOOP_ERROR * 0.6 / pin, rel=1e-4)
@@ -115,6 +117,17 @@ def test_powerup_peak_after_ready_is_not_early(tmp_path):
     columns["i(vsnk0)"] = -TARGET * (held + pulse(time, READY + 1e-6, READY + 2e-6, 3.0))
     values = figures(post("powerup", write_run(tmp_path / "run", "powerup.raw", columns)))
     assert values["early_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# RANGE is set on the first cycle after the settle cycles at code 40 and read
+# at the end of the verify cycle.
+
+def test_powerup_reads_the_range(tmp_path):
+    columns = powerup_columns([0.0] * 6)
+    columns["v(l_range)"] = step(columns["time"], CAL_START + 9e-6)
+    values = figures(post("powerup", write_run(tmp_path / "run", "powerup.raw", columns)))
+    assert values["range"] == 1
+    assert values["code"] == CODE
 
 
 def test_powerup_without_verify_cycle_fails(tmp_path):

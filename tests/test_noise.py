@@ -37,7 +37,7 @@ EXPECTED = {
 # ==============================================================================
 
 def operating_point(code, current, supply=1.2):
-    columns = {"v(vdda)": [supply], "i(vsnk0)": [-current], "v(halfen)": [0.0]}
+    columns = {"v(vdda)": [supply], "i(vsnk0)": [-current], "v(halfen)": [0.0], "v(range)": [0.0]}
     for bit in range(7):
         columns[f"v(code_n{bit})"] = [0.0 if code >> bit & 1 else supply]
     return raw_bytes(columns, "noise", plotname="Operating Point")

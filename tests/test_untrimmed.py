@@ -19,7 +19,7 @@ CASE = ROOT / "tests" / "cases" / "untrimmed.raw.txt"
 # 27 C and 85 C. Code 64 gives 12 uA, so 60 kohm trims at code 53, which gives
 # 9.5, 10 and 11.6 uA at the three temperatures.
 EXPECTED = {"error_pct": 5.0, "drift_pct": 60.0, "trimmed_code": 53, "drift_after_trim_pct_per_k": 0.2,
-            "code_48k": 66.67, "code_60k": 53.33, "code_72k": 44.44, "i0_ua": 12.0}
+            "code_48k": 66.67, "code_60k": 53.33, "code_72k": 44.44, "i0_ua": 12.0, "trimmed_range": 0}
 
 
 def run_post(folder, edit=None):
@@ -51,9 +51,10 @@ def test_drift_after_trim_keeps_its_sign():
 
 
 def test_trimmed_code_rounds_like_ngspice():
-    assert trimmed_code(12e-6) == 53
-    assert trimmed_code(10e-6 * 64 / 53.6) == 54
-    assert trimmed_code(1e-6) == 127
+    assert trimmed_code(12e-6) == (53, 0)
+    assert trimmed_code(10e-6 * 64 / 53.6) == (54, 0)
+    assert trimmed_code(1e-6) == (127, 0)
+    assert trimmed_code(30e-6) == (43, 1)
 
 
 def test_missing_raw_file(tmp_path):
