@@ -13,9 +13,9 @@
 * of the former 39.6u/8.5u unit at the same W/L, for the sink to copy ratio
 * NMOS input unit 27u/6.5u, 0.29 of the copy's area, so IMASTER keeps its load
 * NMOS cascode 20.32u/2u, gm/ID 18, long for little DIBL between 0.35 V and vgp
-* PMOS unit 53.4u/4.9u, gm/ID 12 at 10 uA, three times the area of the former
-* 30.8u/2.83u unit at the same W/L. Four times the area put the VGP pole
-* past the settling row of the calibration copy.
+* PMOS unit 43.52u/4u, gm/ID 12 at 10 uA, twice the area of the former
+* 30.8u/2.83u unit at the same W/L. Three and four times the area put the VGP
+* pole past the settling row of the calibration copy.
 * PMOS cascode 24u/1u, gm/ID 16
 
 * NMOS input branch
@@ -47,17 +47,17 @@ XNC_S3   ISNK3   CNS3    ns3     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p
 XNU_S3   ns3     GNS3    VSS     VSS  sg13_lv_nmos w=52.8u  l=11.33u ng=8 as=17.95p ad=17.95p ps=111u pd=111u
 
 * PMOS input branch
-XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
+XPU_IN   pin     GPIN    VDDA    VDDA sg13_lv_pmos w=43.52u l=4u    ng=8  as=9.9p ad=8.27p ps=55.3u pd=44.4u
 XPC_IN   DPIN    CP      pin     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * PMOS sources
-XPU_S0   ps0     GPS0    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
+XPU_S0   ps0     GPS0    VDDA    VDDA sg13_lv_pmos w=43.52u l=4u    ng=8  as=9.9p ad=8.27p ps=55.3u pd=44.4u
 XPC_S0   ISRC0   CPS0    ps0     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XPU_S1   ps1     GPS1    VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
+XPU_S1   ps1     GPS1    VDDA    VDDA sg13_lv_pmos w=43.52u l=4u    ng=8  as=9.9p ad=8.27p ps=55.3u pd=44.4u
 XPC_S1   ISRC1   CPS1    ps1     VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * Calibration copy
-XPU_CAL  pcal    GPCAL   VDDA    VDDA sg13_lv_pmos w=53.4u  l=4.9u  ng=10 as=11.5p ad=9.9p ps=66u pd=55.5u
+XPU_CAL  pcal    GPCAL   VDDA    VDDA sg13_lv_pmos w=43.52u l=4u    ng=8  as=9.9p ad=8.27p ps=55.3u pd=44.4u
 XPC_CAL  DCAL    CPCAL   pcal    VDDA sg13_lv_pmos w=24u    l=1u    ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 .ends bank_mirror
