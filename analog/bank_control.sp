@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt bank_control VDDA VSS PD PDB CALEN HALFEN HOLD IMASTER HALF ICAL
-+ VGN VGP VGPS VBNC VBPC DCP DCAL
++ VGN VGP VGPS VBNC VBPC DCP DCAL VBNREF
 
 * The hold takes both output gate lines off their mirrors and clamps them to
 * their off rails, the sinks' VGN to VSS and the sources' VGPS to VDDA. The
@@ -13,13 +13,14 @@
 
 * Wake timer
 * The hold is also asserted from PD until a capacitor, precharged in sleep,
-* has been discharged by a sixteenth of the master current. The discharge
-* starts only once the restarted reference and DAC deliver IMASTER, so the
-* outputs join their lines after the bias has settled and rise from below.
+* has been discharged by an eighth of the reference current. VBP recovers
+* from the start-up's pull through the reference's own diode, so the delay
+* must scale with that current. A tap on the trimmed IMASTER, nearly equal at
+* every corner, released the outputs early where the reference runs lowest.
 XWT_P    tnode   PDB     VDDA    VDDA sg13_lv_pmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge in sleep
-XWT_N    tdis    IMASTER VSS     VSS  sg13_lv_nmos w=2.68u  l=8.5u  ng=1 as=0.911p ad=0.911p ps=6.04u pd=6.04u ; 0.6 uA at 10 uA, 8% wider against the smaller input unit
+XWT_N    tdis    VBNREF  VSS     VSS  sg13_lv_nmos w=5.35u  l=4u    ng=1 as=1.82p ad=1.82p ps=11.4u pd=11.4u ; one finger of the reference's M1, as a narrower copy carries far less per width in weak inversion
 XWT_E    tnode   PDB     tdis    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; second off device in sleep
-XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, about 1.8 us to the trip point at 10 uA
+XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, release 4.9 us after wake at the slowest recovery
 XWI1_N   tdone   tnode   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long devices against crowbar current on the slow edge
 XWI1_P   tdone   tnode   VDDA    VDDA sg13_lv_pmos w=0.3u   l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWI2_N   tbusy   tdone   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter, drives the NOR alone

@@ -19,7 +19,7 @@ XPOR     VDDA VSS ipor rstn por
 XDAC     VDDA VSS vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
 
 * Mirror bank
-XBANK    VDDA VSS pd pd_n calen halfen ready_n imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS bank
+XBANK    VDDA VSS pd pd_n calen halfen ready_n imaster half ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 RBIAS vbn bank
 
 * Comparator
 XCMP     VDDA VSS RBIAS VREF cmpclk cmp comparator

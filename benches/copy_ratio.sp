@@ -72,7 +72,7 @@ XIHE2  vdda     0        halfen_n halfen   iface_inv
 
 XREF   vdda 0 pd pd_n vbp vbpc vbn ipor vbn ref_core
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pd_n calen halfen 0 imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pd_n calen halfen 0 imaster half snk0 snk1 snk2 snk3 src0 src1 cal vbn bank
 
 * ------------------------------------------------------------------------------
 * Output loads

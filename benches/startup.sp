@@ -68,7 +68,7 @@ XCTRL  vdda     0        pd       pdb      vbp      vbpc     vbn      vbnc     i
 * The DAC's unit gates are the load on VBP and VBPC.
 
 XDAC   vdda 0 vbp vbpc code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 imaster half trim_dac
-XBANK  vdda 0 pd pdb calen halfen calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal bank
+XBANK  vdda 0 pd pdb calen halfen calen imaster half snk0 snk1 snk2 snk3 src0 src1 cal vbn bank
 
 * ------------------------------------------------------------------------------
 * Output and POR loads
