@@ -498,3 +498,38 @@ the same leaves the KLU run stalled as well (no result after 15 minutes of
 processor time), so the merge is not the cause. Before the bank change the
 KLU run at fast took 86 s. The decks are back on the default solver,
 which costs about a sixth of the whole-circuit run time.
+
+38. Wake release ahead of VBP at the crossed corners
+----------------------------------------------------
+
+With the wake bench added to the crossings configuration, the design of
+commit 8a9fa13 read a wake overshoot of 9.94% at fast_wcs_cold (ff, -20 C,
+1.08 V, wcs resistors, 60 kOhm, code 97) and 8.90% at slow_cold_high,
+against the 10% row. A copy of the deck with the bias nodes saved showed the
+cause. The start-up pulled VBP to 0.611 V, 43 mV below its final 0.654 V,
+and the reference's diode restored it with a time constant of about 1.2 us.
+The wake timer, discharged by a tap on the trimmed IMASTER, released the
+hold 2.95 us after SLEEP fell, with VBP 11.1 mV and VBPC 31.5 mV low, so
+every output joined a DAC current about 10% high. The timer is now
+discharged by one finger of the reference's M1 on VBN (5.35 um by 4 um), an
+eighth of the reference current, so its delay scales with the current that
+restores VBP. The hold is then released after 4.86 us with VBP 2.2 mV and
+VBPC 8.2 mV low, and the overshoot reads 1.60%. A copy 3.2 um wide carried
+about a quarter of the current of an 8 um copy at that corner and released
+only after 11.1 us, so the copy keeps M1's finger width. A VBN copy in
+series with the IMASTER tap released after 8.7 us, because two devices in
+series lose current in weak inversion.
+
+39. PMOS units four times larger
+--------------------------------
+
+The PMOS input, source and calibration units grown four times in area at
+the same W/L (61.6 um by 5.66 um) put about 5 pF more gate on VGP, whose
+pole lies in series with the DAC's in the calibration copy's path.
+mirror_settle read 364 ns with RANGE low and 424 ns with RANGE high at tt
+(dac_step, schematic), against the locked 350 ns. Three times the area
+(53.4 um by 4.9 um) met the leaf's rows on the drawn mirror (338 ns and
+330 ns at tt), but array_settle read 354 ns at slow_cold_high and 394 ns at
+fast_wcs_cold (crossings configuration, extracted mirror). The units are
+now twice their former area (43.52 um by 4 um), which reads 302 ns and
+339 ns at those crossings.
