@@ -89,7 +89,8 @@ def simulate(folder):
 
 def final_code(folder, raw_name, vddd):
     plot = raw.read_raw(folder / raw_name).last
-    return calibration(plot, vddd)["code"]
+    result = calibration(plot, vddd)
+    return result["code"], result["range"]
 
 
 # ==============================================================================
@@ -98,20 +99,28 @@ def final_code(folder, raw_name, vddd):
 
 def block_parameters(folder):
     plots = raw.read_raw(folder / "model_blocks.raw").plots
-    if len(plots) != 2:
-        raise MeasureError(f"block run holds {len(plots)} plots, expected 2 (half-LSB off and on)")
+    if len(plots) != 4:
+        raise MeasureError(f"block run holds {len(plots)} plots, expected 4 (half-LSB off and on, "
+                           f"RANGE low and high)")
     currents = []
-    for plot in plots:
+    for index, plot in enumerate(plots):
+        supply = plot.vector("v(vdda)")[-1]
+        states = (plot.vector("v(halfen)")[-1] > supply / 2, plot.vector("v(range)")[-1] > supply / 2)
+        if states != (index % 2 == 1, index >= 2):
+            raise MeasureError(f"block plot {index} ran HALFEN {int(states[0])} and RANGE {int(states[1])}")
         master = plot.vector("i(vmaster)")[-1]
         copy = plot.vector("i(vcal)")[-1]
         currents.append((master, copy))
-    (master, copy), (_, copy_half) = currents
-    if master <= 0 or copy <= 0:
-        raise MeasureError(f"no master or copy current at code {BLOCK_CODE} ({master:g} A, {copy:g} A)")
+    (master, copy), (_, copy_half), (master2, copy2), (_, copy2_half) = currents
+    if min(master, copy, master2, copy2) <= 0:
+        raise MeasureError(f"no master or copy current at code {BLOCK_CODE} ({master:g} A, {copy:g} A, "
+                           f"{master2:g} A, {copy2:g} A)")
     return {
         "i0": master,
         "ratio": copy / master,
         "ihalf": copy - copy_half,
+        "ratio2": copy2 / master2,
+        "ihalf2": copy2 - copy2_half,
     }
 
 
@@ -120,9 +129,15 @@ def block_parameters(folder):
 # ==============================================================================
 
 def code_error(model_codes, chip_codes):
+    # Near the range boundary either range is valid, so the codes are compared
+    # as full-gain codes, code / (1 + RANGE), in steps of the transistors' range.
     if sorted(model_codes) != sorted(chip_codes):
         raise MeasureError("model and transistor runs cover different RBIAS values")
-    return max(abs(model_codes[rbias] - chip_codes[rbias]) for rbias in model_codes)
+    errors = []
+    for rbias, (chip_code, chip_range) in chip_codes.items():
+        model_code, model_range = model_codes[rbias]
+        errors.append(abs(model_code / (1 + model_range) - chip_code / (1 + chip_range)) * (1 + chip_range))
+    return max(errors)
 
 
 def main():
@@ -165,11 +180,15 @@ def main():
     report.figure("i0_ua", parameters["i0"] * 1e6)
     report.figure("ratio", parameters["ratio"])
     report.figure("ihalf_na", parameters["ihalf"] * 1e9)
+    report.figure("ratio2", parameters["ratio2"])
+    report.figure("ihalf2_na", parameters["ihalf2"] * 1e9)
     report.figure("offset_mv", offset)
     for rbias in RBIAS_VALUES:
         label = f"{rbias / 1e3:.0f}k"
-        report.figure(f"model_code_{label}", model_codes[rbias])
-        report.figure(f"chip_code_{label}", chip_codes[rbias])
+        report.figure(f"model_code_{label}", model_codes[rbias][0])
+        report.figure(f"chip_code_{label}", chip_codes[rbias][0])
+        report.figure(f"model_range_{label}", model_codes[rbias][1])
+        report.figure(f"chip_range_{label}", chip_codes[rbias][1])
     report.figure("code_error_lsb", code_error(model_codes, chip_codes))
 
 

@@ -89,16 +89,30 @@ VPOR   ipor     0        0.6
 * Control
 * ------------------------------------------------------------------------------
 * Each state is a transient from zero through the supply ramp, so the reference
-* starts as on the chip. The raw file holds the half-LSB current off, then on.
+* starts as on the chip. The raw file holds the half-LSB current off, then on,
+* with RANGE low and then high.
 
 .control
 set num_threads=1
-set probes = ( i(vmaster) i(vcal) v(vdda) v(halfen) )
+set probes = ( i(vmaster) i(vcal) v(vdda) v(halfen) v(range) )
 
 save $probes
 tran 0.2u 40u 0 0.2u uic
 write model_blocks.raw $probes
 set appendwrite
+
+alterparam halfen = 1
+reset
+save $probes
+tran 0.2u 40u 0 0.2u uic
+write model_blocks.raw $probes
+
+alterparam halfen = 0
+alterparam range = 1
+reset
+save $probes
+tran 0.2u 40u 0 0.2u uic
+write model_blocks.raw $probes
 
 alterparam halfen = 1
 reset

@@ -23,7 +23,7 @@ VSLEEP sleep_src 0 0
 
 .control
 set num_threads=1
-save v(rbias) v(vref) v(l_ready) v(l_halfen) v(l_calen)
+save v(rbias) v(vref) v(l_ready) v(l_range) v(l_halfen) v(l_calen)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
 tran 10n 38u 0 20n uic
 write model_chip.raw

@@ -32,8 +32,8 @@ CWRB   rbias     0     100f
 * Loop model
 * ------------------------------------------------------------------------------
 
-NLOOP  vdda 0 l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_halfen rbias vref cmp_live loop
-.model loop selbias_loop i0={i0} ratio={ratio} ihalf={ihalf} offset={offset}
+NLOOP  vdda 0 l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_halfen l_range rbias vref cmp_live loop
+.model loop selbias_loop i0={i0} ratio={ratio} ihalf={ihalf} ratio2={ratio2} ihalf2={ihalf2} offset={offset}
 
 * ------------------------------------------------------------------------------
 * Logic
@@ -64,7 +64,7 @@ AOUT [d_range d_halfen d_calen d_ready d_code6 d_code5 d_code4 d_code3 d_code2 d
 
 .control
 set num_threads=1
-save v(rbias) v(vref) v(l_ready) v(l_halfen) v(l_calen)
+save v(rbias) v(vref) v(l_ready) v(l_range) v(l_halfen) v(l_calen)
 +    v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_code6)
 tran 10n 30u 0 20n
 write model_loop.raw
