@@ -189,15 +189,17 @@ crossings: $(VENV_STAMP) cosim layout
 # ------------------------------------------------------------------------------
 # Datasheet curves, outside CI
 # ------------------------------------------------------------------------------
-# plots reads a finished sign-off run of selbias (RUN) and writes doc/*.png,
+# plots reads finished sign-off runs of selbias (RUN) and of the crossings
+# (CROSSINGS_RUN) and writes doc/*.png,
 # with the drawn array from build/gds through the klayout module of PYTHON_EXE.
 # The script needs matplotlib, which CI installs into build/venv.
 
 RUN        ?= build/signoff/selbias
+CROSSINGS_RUN ?= build/signoff/crossings
 RUN_NAME   ?= sign-off run of commit $(shell git rev-parse --short HEAD)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: plots
 plots: $(VENV_STAMP)
-	python3 doc/plots.py $(RUN) --name "$(RUN_NAME)"
+	python3 doc/plots.py $(RUN) --crossings $(CROSSINGS_RUN) --name "$(RUN_NAME)"
 	$(PYTHON_EXE) layout/plot_layout.py

@@ -533,3 +533,18 @@ mirror_settle read 364 ns with RANGE low and 424 ns with RANGE high at tt
 fast_wcs_cold (crossings configuration, extracted mirror). The units are
 now twice their former area (43.52 um by 4 um), which reads 302 ns and
 339 ns at those crossings.
+
+40. Comparator input lost at a clock edge in the co-simulation test
+-------------------------------------------------------------------
+
+With the range cycles in the logic, the co-simulation smoke test's cases
+with an alternating comparator ended one bit wrong (84 against 85, and 40
+against 42). The deck's cmp source changed at the same instant as the
+falling clock edge. d_cosim takes the input changes of one timestep in
+order, and when an earlier change produces an output it shortens the
+timestep and drops the later inputs, whose new values it has already
+recorded, so the cmp change was never seen. The test deck's cmp wave now
+changes 0.25 us after each clock edge, which gives the same decisions. The
+whole-circuit benches were not checked for the same hazard, which needs a
+comparator output in the same timestep as a clock edge that changes a logic
+output.

@@ -25,6 +25,7 @@ from measure import read_raw, signals
 from measure.signals import MeasureError
 
 DEFAULT_RUN = ROOT / "build" / "signoff" / "selbias"
+DEFAULT_CROSSINGS = ROOT / "build" / "signoff" / "crossings"
 DEFAULT_OUT = ROOT / "doc"
 CORNERS = ("tt", "slow", "fast")
 RBIAS_VALUES = (48e3, 60e3, 72e3)
@@ -197,15 +198,26 @@ def plot_trim_error(run, out):
 # Wake settling
 # ==============================================================================
 
-def plot_wake(run, out):
-    folder = bench_folder(run, "wake", "tt")
+def worst_row(run, row):
+    values = run / "spec" / "values.csv"
+    if not values.is_file():
+        raise MeasureError(f"{values} is missing, so the run's rows are unknown")
+    rows = [line.split(",") for line in values.read_text().splitlines()[1:]]
+    found = [(float(value), where) for name, where, value, *_ in rows if name == row]
+    if not found:
+        raise MeasureError(f"{values} holds no {row} row")
+    return max(found)[1]
+
+
+def draw_wake(run, out, corner, name):
+    folder = bench_folder(run, "wake", corner)
     plot = read_raw(folder / "wake.raw").last
     vddd = deck_parameter(folder, "vddd")
     wake = signals.first_crossing(plot.time, plot.vector("v(sleep_src)"), 0.5 * vddd, "fall")
     time = (plot.time - wake) * 1e6
     shown = time >= -2
 
-    figure, axes = new_figure("Wake from sleep with the code held, tt, RBIAS 60 kOhm",
+    figure, axes = new_figure(f"Wake from sleep with the code held, {corner}, RBIAS 60 kOhm",
                               f"{source_name(run)}, wake bench, {netlist_label(folder)}")
     groups = (("sinks ISNK0 to ISNK3", ("vsnk0", "vsnk1", "vsnk2", "vsnk3"), "tab:blue"),
               ("sources ISRC0, ISRC1", ("vsrc0", "vsrc1"), "tab:orange"))
@@ -218,7 +230,16 @@ def plot_wake(run, out):
     axes.set_xlabel("time after SLEEP falls (us)")
     axes.set_ylabel("output current (uA)")
     axes.legend(loc="lower right", fontsize=8)
-    save(figure, out / "wake.png")
+    save(figure, out / name)
+
+
+def plot_wake(run, out):
+    draw_wake(run, out, "tt", "wake.png")
+
+
+def plot_wake_crossing(run, out):
+    # The crossing with the largest overshoot, from the crossings run
+    draw_wake(run, out, worst_row(run, "wake_overshoot"), "wake_crossing.png")
 
 
 # ==============================================================================
@@ -264,6 +285,8 @@ def main():
     parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN, help="sign-off run folder")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="folder for the PNG files")
     parser.add_argument("--name", help="name of the run on the curves, by default its folder")
+    parser.add_argument("--crossings", type=Path, default=DEFAULT_CROSSINGS,
+                        help="sign-off run folder of the crossings configuration")
     arguments = parser.parse_args()
 
     global RUN_NAME
@@ -273,9 +296,13 @@ def main():
     if not run.is_dir():
         sys.exit(f"plots: sign-off run folder {run} does not exist")
     arguments.out.mkdir(parents=True, exist_ok=True)
+    crossings = arguments.crossings.resolve()
+    if not crossings.is_dir():
+        sys.exit(f"plots: crossings run folder {crossings} does not exist")
     try:
         for plot in PLOTS:
             plot(run, arguments.out)
+        plot_wake_crossing(crossings, arguments.out)
     except MeasureError as error:
         sys.exit(f"plots: {error}")
 
