@@ -107,8 +107,9 @@ delays: $(VENV_STAMP)
 # ------------------------------------------------------------------------------
 # Drawn leaves
 # ------------------------------------------------------------------------------
-# One gdstk script a leaf, each writing build/gds/LEAF.gds. gdstk comes from
-# build/venv.
+# One gdstk script a leaf, each writing build/gds/LEAF.gds. The scripts take
+# the kit's layers, rules and drawing primitives from layout/kit.py, so the
+# rule is phony and redraws every leaf. gdstk comes from build/venv.
 
 LAYOUTS := trim_array ref_legs bank_mirror comparator_core
 

@@ -3,30 +3,10 @@
 # bank_mirror.py : common-centroid unit and cascode arrays of the bank
 # ==============================================================================
 
-from pathlib import Path
-
 import gdstk
 
-from trim_array import cut, cut_column, cut_row
-
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "bank_mirror.gds"
-GRID = 0.005
-
-# ------------------------------------------------------------------------------
-# Layers of the kit (sg13g2.lyp)
-# ------------------------------------------------------------------------------
-
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
-METAL1  = (8, 0)
-VIA1    = (19, 0)
-METAL2  = (10, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2)}
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25)}
+from kit import (ACTIV, CONT, CUT, CUT_PITCH, DIFFUSION, ENDCAP, GATPOLY, HEAD, METAL1, METAL2, NWELL, PSD, RING,
+                 box, cut, cut_row, frame, label, snap, tie_ring, via1, write)
 
 # ------------------------------------------------------------------------------
 # Finger
@@ -35,13 +15,7 @@ TEXT    = {METAL1: (8, 25), METAL2: (10, 25)}
 # poly reaches past the channel on the right, where its contact sits at
 # the height of the gate line that it joins.
 
-DIFFUSION   = 0.34        # Cnt.c + Cnt.a + Cnt.f
-ENDCAP      = 0.18        # Gat.c
-HEAD        = 0.37        # Cnt.e + Cnt.a + Cnt.d
 GATE_CUT    = HEAD - 0.15
-CUT         = 0.16        # Cnt.a
-CUT_PITCH   = 0.34        # Cnt.a + Cnt.b
-VIA         = 0.19        # V1.a
 PAD_HALF    = 0.13        # half a source or drain pad
 PAD_Y       = DIFFUSION - 0.15
 SPACE_X     = 0.8         # from one finger's Activ to the next
@@ -51,7 +25,6 @@ SPACE_X     = 0.8         # from one finger's Activ to the next
 # ------------------------------------------------------------------------------
 
 MARGIN      = 0.6         # content to the inner edge of a tie ring
-RING        = 0.6
 TIE_GAP     = 0.5         # finger Activ to the tie Activ of a strap
 TIE         = 0.4
 STRAP_GAP   = 2 * TIE_GAP + TIE
@@ -103,44 +76,12 @@ PMOS = {
 }
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via1(cell, x, y):
-    cut(cell, VIA1, x, y, VIA)
-
-
-def label(cell, layer, text, x0, y0, x1, y1):
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-def frame(cell, layer, x0, y0, x1, y1, width):
-    box(cell, layer, x0, y0, x1, y0 + width)
-    box(cell, layer, x0, y1 - width, x1, y1)
-    box(cell, layer, x0, y0, x0 + width, y1)
-    box(cell, layer, x1 - width, y0, x1, y1)
-
-
 def ring(cell, x0, y0, x1, y1, substrate):
     """A tie ring of width RING around the inner box, with its contacts."""
     x0, y0, x1, y1 = x0 - RING, y0 - RING, x1 + RING, y1 + RING
-    for layer in (ACTIV, METAL1):
-        frame(cell, layer, x0, y0, x1, y1, RING)
+    tie_ring(cell, x0, y0, x1, y1)
     if substrate:
         frame(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1, RING + 0.2)
-    cut_row(cell, x0, x1, y0 + RING / 2)
-    cut_row(cell, x0, x1, y1 - RING / 2)
-    cut_column(cell, x0 + RING / 2, y0 + RING, y1 - RING)
-    cut_column(cell, x1 - RING / 2, y0 + RING, y1 - RING)
 
 
 def tie_strip(cell, x0, x1, y0, substrate):
@@ -434,9 +375,7 @@ def build():
 
 def main():
     library, (width, height) = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {width:.2f} um by {height:.2f} um")
+    print(f"wrote {write(library, 'bank_mirror')}: {width:.2f} um by {height:.2f} um")
 
 
 if __name__ == "__main__":

@@ -3,32 +3,10 @@
 # comparator_core.py : mirrored StrongARM core with cross-coupled input quad
 # ==============================================================================
 
-from pathlib import Path
-
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "comparator_core.gds"
-GRID = 0.005
-
-# ------------------------------------------------------------------------------
-# Layers of the kit (sg13g2.lyp)
-# ------------------------------------------------------------------------------
-
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-METAL2  = (10, 0)
-PSD     = (14, 0)
-VIA1    = (19, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-NWELL   = (31, 0)
-VIA3    = (49, 0)
-METAL4  = (50, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from kit import (ACTIV, CONT, CUT, CUT_INSET, CUT_PITCH, DIFFUSION, ENDCAP, GATPOLY, METAL1, METAL2, METAL3,
+                 METAL4, NWELL, PSD, RING, VIA, VIA1, VIA2, VIA3, box, cut, frame, label, tie_ring, write)
 
 # ------------------------------------------------------------------------------
 # Device rules
@@ -37,20 +15,13 @@ TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 # rows above and below. The gate contact sits in a head beyond the active
 # area, far enough out that its pad clears the diffusion straps.
 
-CUT        = 0.16         # Cnt.a
-CUT_PITCH  = 0.34         # Cnt.a + Cnt.b
-CUT_INSET  = 0.07         # Cnt.c
-DIFFUSION  = 0.34         # Cnt.c + Cnt.a + Cnt.f
 SHARED     = 0.38         # Cnt.f + Cnt.a + Cnt.f
-ENDCAP     = 0.18         # Gat.c
 HEAD_CUT   = 0.30         # gate contact centre beyond the active edge
 HEAD_END   = 0.45
 HEAD_WIDTH = 0.30         # poly under a gate contact
 STRAP      = 0.22
 PAD        = (0.26, 0.36) # gate pad, above M1.d
-VIA        = 0.19         # V1.a, V2.a, V3.a
 WIRE       = 0.20
-RING       = 0.6
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -90,28 +61,6 @@ CLOCK_Y      = PMOS_Y + 2.8
 WELL_RING      = (-5.6, PMOS_Y - 1.16, 5.6, PMOS_Y + 2.2)
 WELL_OVER      = 0.24     # NW.e
 SUBSTRATE_RING = (-11.8, -3.8, 11.8, PMOS_Y + 3.8)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cut(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(cell, layer, text, x0, y0, x1, y1):
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    x0, x1 = sorted((x0, x1))
-    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def centres(start, end, pitch=CUT_PITCH):
@@ -359,46 +308,15 @@ def draw_axis(cell, straps):
 # Wells, ties and ports
 # ------------------------------------------------------------------------------
 
-def frame(cell, layer, x0, y0, x1, y1, width):
-    box(cell, layer, x0, y0, x1, y0 + width)
-    box(cell, layer, x0, y1 - width, x1, y1)
-    box(cell, layer, x0, y0, x0 + width, y1)
-    box(cell, layer, x1 - width, y0, x1, y1)
-
-
-def cut_line(cell, x0, y0, x1, y1, pitch=1.0):
-    """Contacts along the middle of a tie, never more than half a pitch from its ends."""
-    horizontal = x1 - x0 > y1 - y0
-    start, end = (x0, x1) if horizontal else (y0, y1)
-    start, end = start + 0.08, end - 0.08
-    count = max(1, int((end - start - CUT) // pitch) + 1)
-    first = (start + end) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        along = first + index * pitch
-        if horizontal:
-            cut(cell, CONT, along, (y0 + y1) / 2, CUT)
-        else:
-            cut(cell, CONT, (x0 + x1) / 2, along, CUT)
-
-
-def ring(cell, x0, y0, x1, y1):
-    for layer in (ACTIV, METAL1):
-        frame(cell, layer, x0, y0, x1, y1, RING)
-    cut_line(cell, x0, y0, x1, y0 + RING)
-    cut_line(cell, x0, y1 - RING, x1, y1)
-    cut_line(cell, x0, y0 + RING, x0 + RING, y1 - RING)
-    cut_line(cell, x1 - RING, y0 + RING, x1, y1 - RING)
-
-
 def draw_wells(cell):
     x0, y0, x1, y1 = WELL_RING
     box(cell, NWELL, x0 - WELL_OVER, y0 - WELL_OVER, x1 + WELL_OVER, y1 + WELL_OVER)
-    ring(cell, *WELL_RING)
+    tie_ring(cell, *WELL_RING)
     box(cell, PSD, -GATE_TRACK - 0.2, PMOS_Y - 0.18, GATE_TRACK + 0.2, PMOS_Y + sum(LATCH_ROWS) + 0.18)
 
     frame(cell, PSD, *(value + offset for value, offset in zip(SUBSTRATE_RING, (-0.1, -0.1, 0.1, 0.1))),
           RING + 0.2)
-    ring(cell, *SUBSTRATE_RING)
+    tie_ring(cell, *SUBSTRATE_RING)
 
 
 def draw_ports(cell):
@@ -428,11 +346,9 @@ def build():
 
 def main():
     library = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    x0, y0 = library.cells[0].bounding_box()[0]
-    x1, y1 = library.cells[0].bounding_box()[1]
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+    path = write(library, "comparator_core")
+    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
+    print(f"wrote {path}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
 
 
 if __name__ == "__main__":

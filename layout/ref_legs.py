@@ -4,28 +4,13 @@
 # ==============================================================================
 
 import math
-from pathlib import Path
 
 import gdstk
 
 import trim_array as unit
-from trim_array import (ACTIV, CONT, CUT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, RING, VIA, VIA2,
-                        box, cut, cut_row, frame, label, ring, snap, via1)
-
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "ref_legs.gds"
-
-# ------------------------------------------------------------------------------
-# Layers of the resistor (sg13g2.lyp)
-# ------------------------------------------------------------------------------
-
-NSD      = (7, 0)
-HEATRES  = (52, 0)
-SALBLOCK = (28, 0)
-TEXT     = (63, 0)
-EXTBLOCK = (111, 0)
-POLYRES  = (128, 0)
-M1_PIN   = (8, 2)
+from kit import (ACTIV, CONT, CUT, DIFFUSION, ENDCAP, EXTBLOCK, GATPOLY, HEAD, HEATRES, METAL1, METAL2, METAL3,
+                 NSD, NWELL, PIN, POLYRES, PSD, RING, SALBLOCK, TEXT, VIA, VIA2, box, cut, cut_row, frame, label,
+                 snap, tie_ring, via1, write)
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -34,8 +19,6 @@ M1_PIN   = (8, 2)
 # units in shape. The other devices are drawn as that unit is: gate along x,
 # a contact row at each end of the channel, poly head on the right.
 
-DIFFUSION  = unit.DIFFUSION
-HEAD       = unit.HEAD
 CUT_PITCH  = 0.36
 NMOS_UNIT  = (5.35, 4.0)
 PMOS_CASC  = (9.94, 1.0)
@@ -82,7 +65,7 @@ def contacts(cell, width, y):
 def transistor(name, width, length, pmos):
     cell = gdstk.Cell(name)
     box(cell, ACTIV, 0, -DIFFUSION, width, length + DIFFUSION)
-    box(cell, GATPOLY, -unit.ENDCAP, 0, width + HEAD, length)
+    box(cell, GATPOLY, -ENDCAP, 0, width + HEAD, length)
     if pmos:
         box(cell, PSD, -0.48, -DIFFUSION - 0.18, width + 0.46, length + DIFFUSION + 0.18)
     contacts(cell, width, -DIFFUSION + 0.15)
@@ -112,7 +95,7 @@ def resistor():
     for y in (-0.28, l + 0.28):
         box(cell, CONT, 0.07, y - 0.08, w - 0.07, y + 0.08)
         box(cell, METAL1, 0.02, y - 0.13, w - 0.02, y + 0.13)
-        box(cell, M1_PIN, 0.02, y - 0.13, w - 0.02, y + 0.13)
+        box(cell, PIN[METAL1], 0.02, y - 0.13, w - 0.02, y + 0.13)
     cell.add(gdstk.Label("rhigh r=14790.204", (w / 2, l / 2), rotation=math.pi / 2, magnification=0.1,
                          layer=TEXT[0], texttype=TEXT[1]))
     cell.add(gdstk.Label("rhigh", (w / 2, l / 2), magnification=0.001, layer=HEATRES[0], texttype=HEATRES[1]))
@@ -169,11 +152,11 @@ def build():
     # --------------------------------------------------------------------------
     # PMOS units, as the trim array's rows
     # --------------------------------------------------------------------------
-    p_left = -unit.ENDCAP - 1.6
+    p_left = -ENDCAP - 1.6
     p_right = (P_COLUMNS - 1) * unit.PITCH_X + unit.WIDTH + HEAD + 0.6
     p_bottom = cascode_p - 1.5
     p_top = (P_ROWS - 1) * P_PITCH_Y + unit.STRAP_HIGH - 0.1
-    spine = (-unit.ENDCAP - 1.0, -unit.ENDCAP - 0.4)
+    spine = (-ENDCAP - 1.0, -ENDCAP - 0.4)
     p_riser = {"pa": p_right + RING + 0.8, "pb": p_right + RING + 0.8 + VERTICAL_PITCH}
     riser_top = {}
 
@@ -357,12 +340,12 @@ def build():
     # Well, well tie ring and substrate tie ring
     # --------------------------------------------------------------------------
     box(top, NWELL, *well)
-    ring(top, p_left - RING, p_bottom - RING, p_right + RING, p_top + RING)
+    tie_ring(top, p_left - RING, p_bottom - RING, p_right + RING, p_top + RING)
     middle = (p_bottom + p_top) / 2
     label(top, METAL1, "VDDA", p_left - RING, middle - 0.5, p_left, middle + 0.5)
 
     frame(top, PSD, substrate[0] - 0.1, substrate[1] - 0.1, substrate[2] + 0.1, substrate[3] + 0.1, RING + 0.2)
-    ring(top, *substrate)
+    tie_ring(top, *substrate)
     box(top, ACTIV, inner[0], bar[0], inner[1], bar[1])
     box(top, METAL1, inner[0], bar[0], inner[1], bar[1])
     box(top, PSD, inner[0], bar[0] - 0.1, inner[1], bar[1] + 0.1)
@@ -373,10 +356,7 @@ def build():
 
 
 def main():
-    library = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    print(f"wrote {write(build(), 'ref_legs')}")
 
 
 if __name__ == "__main__":

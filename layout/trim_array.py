@@ -4,30 +4,11 @@
 # ==============================================================================
 
 import math
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "trim_array.gds"
-GRID = 0.005
-
-# ------------------------------------------------------------------------------
-# Layers of the kit (sg13g2.lyp)
-# ------------------------------------------------------------------------------
-
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
-METAL1  = (8, 0)
-VIA1    = (19, 0)
-METAL2  = (10, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from kit import (ACTIV, CONT, CUT, DIFFUSION, ENDCAP, GATPOLY, HEAD, METAL1, METAL2, METAL3, NWELL, PSD, RING,
+                 VIA, VIA2, box, cut, cut_row, frame, label, snap, tie_ring, via1, write)
 
 # ------------------------------------------------------------------------------
 # Unit PMOS, sg13_lv_pmos W 1.26 um, L 10 um, one finger
@@ -37,11 +18,6 @@ TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 WIDTH       = 1.26
 LENGTH      = 10.0
-DIFFUSION   = 0.34        # Cnt.c + Cnt.a + Cnt.f, as in the schematic's as and ad
-ENDCAP      = 0.18        # Gat.c
-HEAD        = 0.37        # Cnt.e + Cnt.a + Cnt.d
-CUT         = 0.16        # Cnt.a
-VIA         = 0.19        # V1.a and V2.a
 PSD_OVER    = 0.30        # pSD.i, gate enclosure along x
 CUTS_X      = (0.29, 0.63, 0.97)
 PAD         = (0.16, 1.10)
@@ -68,47 +44,10 @@ PITCH_Y     = STRAP_HIGH + 0.45 + CHANNEL
 GATE_STRAP  = LENGTH / 2  # VBP strap centre
 JOG         = (0.5, 0.76)
 UH_RISER    = (0.48, 0.78)
-RING        = 0.6
 RISER_PITCH = 0.8
 NETS        = ["U0", "U1", "U2", "U3", "U4", "U5", "U6", "UH"]
 
 CENTRE_COLUMN, CENTRE_ROW = COLUMNS // 2, ROWS // 2
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cut(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cut_row(cell, x0, x1, y, pitch=1.0):
-    """Contacts along a tie, never more than half a pitch from its ends (LU.d)."""
-    x0, x1 = x0 + 0.08, x1 - 0.08
-    count = max(1, int((x1 - x0 - CUT) // pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cut(cell, CONT, start + index * pitch, y, CUT)
-
-
-def cut_column(cell, x, y0, y1, pitch=1.0):
-    y0, y1 = y0 + 0.08, y1 - 0.08
-    count = max(1, int((y1 - y0 - CUT) // pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cut(cell, CONT, x, start + index * pitch, CUT)
-
-
-def label(cell, layer, text, x0, y0, x1, y1):
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def unit_cell():
@@ -166,27 +105,6 @@ def drain_net(role):
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
-
-def frame(cell, layer, x0, y0, x1, y1, width):
-    box(cell, layer, x0, y0, x1, y0 + width)
-    box(cell, layer, x0, y1 - width, x1, y1)
-    box(cell, layer, x0, y0, x0 + width, y1)
-    box(cell, layer, x1 - width, y0, x1, y1)
-
-
-def ring(cell, x0, y0, x1, y1):
-    """A tie ring of width RING inside the box, with its contacts."""
-    for layer in (ACTIV, METAL1):
-        frame(cell, layer, x0, y0, x1, y1, RING)
-    cut_row(cell, x0, x1, y0 + RING / 2)
-    cut_row(cell, x0, x1, y1 - RING / 2)
-    cut_column(cell, x0 + RING / 2, y0 + RING, y1 - RING)
-    cut_column(cell, x1 - RING / 2, y0 + RING, y1 - RING)
-
-
-def via1(cell, x, y):
-    cut(cell, VIA1, x, y, VIA)
-
 
 def build():
     library = gdstk.Library("trim_array", unit=1e-6, precision=1e-9)
@@ -274,11 +192,11 @@ def build():
 
     # Well, well tie ring and substrate tie ring
     box(top, NWELL, *well)
-    ring(top, left_inner - RING, bottom_inner - RING, right_inner + RING, top_inner + RING)
+    tie_ring(top, left_inner - RING, bottom_inner - RING, right_inner + RING, top_inner + RING)
     middle = (bottom_inner + top_inner) / 2
     label(top, METAL1, "VDDA", left_inner - RING, middle - 0.5, left_inner, middle + 0.5)
     frame(top, PSD, substrate[0] - 0.1, substrate[1] - 0.1, substrate[2] + 0.1, substrate[3] + 0.1, RING + 0.2)
-    ring(top, *substrate)
+    tie_ring(top, *substrate)
     label(top, METAL1, "VSS", substrate[0], middle - 0.5, substrate[0] + RING, middle + 0.5)
 
     # Group lines out on Metal3
@@ -291,10 +209,9 @@ def build():
 
 def main():
     library, roles = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
+    path = write(library, "trim_array")
     dummies = sum(role == "dummy" for role in roles.values())
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(roles) - dummies} units, {dummies} dummies")
+    print(f"wrote {path}: {len(roles) - dummies} units, {dummies} dummies")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,12 @@
 # test_layout.py : unit assignment of the drawn trim array
 # ==============================================================================
 
-from conftest import load
+import sys
 
+from conftest import ROOT, load
+
+# The layout scripts import the kit module from their own folder
+sys.path.insert(0, str(ROOT / "layout"))
 
 array = load("trim_array_layout", "layout/trim_array.py")
 generator = load("trim_gen", "analog/trim_gen.py")
