@@ -29,11 +29,15 @@ WIRE       = 0.20
 # x = 0 is the axis. The left side carries dp and OUTP, the right side dn and
 # OUTN, and each side is drawn by one routine with x mirrored. The pair and the
 # kick devices share their gates, A (INP) over B (INN) in the left columns and
-# B over A in the right columns.
+# B over A in the right columns, so every device has one finger on each side.
 
-PAIR       = (1.2, 7.2)   # pair column, distance from the axis
-KICK       = (7.6, 8.8)
-PAIR_ROWS  = [DIFFUSION, 2.0, SHARED, 2.0, DIFFUSION]
+PAIR_FINGER = 12.0        # half of XMIP and XMIN
+KICK_FINGER = 1.85        # half of XMKP and XMKN
+GATE_LENGTH = 4.0
+
+PAIR       = (1.2, 1.2 + PAIR_FINGER)   # pair column, distance from the axis
+KICK       = (PAIR[1] + 0.4, PAIR[1] + 0.4 + KICK_FINGER)
+PAIR_ROWS  = [DIFFUSION, GATE_LENGTH, SHARED, GATE_LENGTH, DIFFUSION]
 DUMMY_ROWS = [DIFFUSION, 0.5, DIFFUSION]
 LATCH      = (2.1, 4.1)
 LATCH_ROWS = [DIFFUSION, 0.5, DIFFUSION]
@@ -42,25 +46,27 @@ RESET_DRAIN, RESET_OUT = (0.3, 0.8), (1.05, 1.55)
 TAIL_HALF  = 0.25
 
 QUAD_Y         = 0.0
-TOP_DUMMY_Y    = 5.36
-BOTTOM_DUMMY_Y = -1.48
+TAIL_STRAP     = QUAD_Y + PAIR_ROWS[0] + GATE_LENGTH + SHARED / 2
+TOP_DUMMY_Y    = QUAD_Y + sum(PAIR_ROWS) + 0.3
+BOTTOM_DUMMY_Y = QUAD_Y - 0.3 - sum(DUMMY_ROWS)
 TAIL_Y         = -1.11
-LATCH_Y        = 6.9
-PMOS_Y         = 12.9
+LATCH_Y        = TOP_DUMMY_Y + sum(DUMMY_ROWS) + 0.36
+PMOS_Y         = LATCH_Y + 6.0
 
 DRAIN_TRACK  = 0.5        # dp and dn risers
 OUT_TRACK    = 3.1        # latch drain risers
 GATE_TRACK   = LATCH[1] + HEAD_CUT
-CLOCK_TRACK  = 8.2
-INPUT_TRACKS = (9.7, 10.3)  # lower and upper gate of the quad
+CLOCK_TRACK  = sum(KICK) / 2
+INPUT_TRACKS = (KICK[1] + 0.9, KICK[1] + 1.5)  # lower and upper gate of the quad
 INPUT_Y      = (-2.8, -2.2)
-CROSS_Y      = (3.15, 3.7, 4.25)  # drain crossover: jog, bridge, jog
-LATCH_TRACKS = (9.0, 9.5, 10.0, 10.5)  # latch crossovers B and A, low and high
+CROSS_Y      = tuple(TAIL_STRAP + offset for offset in (0.62, 1.17, 1.72))  # jog, bridge, jog
+LATCH_TRACKS = tuple(LATCH_Y + offset for offset in (2.1, 2.6, 3.1, 3.6))  # B and A, low and high
 CLOCK_Y      = PMOS_Y + 2.8
 
 WELL_RING      = (-5.6, PMOS_Y - 1.16, 5.6, PMOS_Y + 2.2)
 WELL_OVER      = 0.24     # NW.e
-SUBSTRATE_RING = (-11.8, -3.8, 11.8, PMOS_Y + 3.8)
+EDGE           = INPUT_TRACKS[1] + 1.5
+SUBSTRATE_RING = (-EDGE, -3.8, EDGE, PMOS_Y + 3.8)
 
 
 def centres(start, end, pitch=CUT_PITCH):
@@ -328,8 +334,8 @@ def draw_ports(cell):
     label(cell, METAL2, "INP", -outer - 0.1, 0.0, -outer + 0.1, 1.0)
     label(cell, METAL2, "INN", outer - 0.1, 0.0, outer + 0.1, 1.0)
     label(cell, METAL2, "CLK", -1.0, CLOCK_Y - 0.1, 1.0, CLOCK_Y + 0.1)
-    label(cell, METAL2, "OUTP", -OUT_TRACK - 0.1, 8.0, -OUT_TRACK + 0.1, 8.4)
-    label(cell, METAL2, "OUTN", OUT_TRACK - 0.1, 8.0, OUT_TRACK + 0.1, 8.4)
+    label(cell, METAL2, "OUTP", -OUT_TRACK - 0.1, LATCH_Y + 1.1, -OUT_TRACK + 0.1, LATCH_Y + 1.5)
+    label(cell, METAL2, "OUTN", OUT_TRACK - 0.1, LATCH_Y + 1.1, OUT_TRACK + 0.1, LATCH_Y + 1.5)
 
 
 def build():
