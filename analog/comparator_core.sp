@@ -8,7 +8,7 @@
 XMT    tail   CLK    VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 
 * Input pair
-XMIP   dp     INP    tail   VSS   sg13_lv_nmos w=24u   l=4u    ng=1 as=8.16p   ad=8.16p   ps=48.7u   pd=48.7u  ; four times 12u/2u at the same W/L, gm/ID 4.2 to 6.3 at VGS 0.6 V as before (gm/ID table), decides in 4.6 ns from 1 mV at slow
+XMIP   dp     INP    tail   VSS   sg13_lv_nmos w=24u   l=4u    ng=1 as=8.16p   ad=8.16p   ps=48.7u   pd=48.7u  ; four times 12u/2u at the same W/L and gm/ID (4.2 to 6.3 at VGS 0.6 V, gm/ID table), decides in 5.5 ns from 0.2 mV at slow
 XMIN   dn     INN    tail   VSS   sg13_lv_nmos w=24u   l=4u    ng=1 as=8.16p   ad=8.16p   ps=48.7u   pd=48.7u
 
 * Cross-coupled latch
@@ -28,7 +28,7 @@ XMRDN  dn     CLK    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   a
 * the reverse at reset, so little charge leaves the gates at either edge.
 * Their area is 0.15 of an input device, where the schematic trips 0.05 mV
 * below VREF at tt and 0.07 mV above it at slow. At fast it trips 0.23 mV
-* below, and there the kick size hardly matters (0.06 mV for each um of width).
+* below, and there the kick size hardly matters (0.07 mV for each um of width).
 XMKP   CLK    INP    CLK    VSS   sg13_lv_nmos w=3.7u  l=4u    ng=1 as=1.26p   ad=1.26p   ps=8.08u   pd=8.08u  ; gate shared with the pair, so the same length
 XMKN   CLK    INN    CLK    VSS   sg13_lv_nmos w=3.7u  l=4u    ng=1 as=1.26p   ad=1.26p   ps=8.08u   pd=8.08u
 
