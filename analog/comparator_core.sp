@@ -25,11 +25,11 @@ XMRDN  dn     CLK    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   a
 
 * Kick cancellation
 * The dummies' channels empty as CLK rises while the pair's channels fill, and
-* the reverse at reset, so little charge leaves the gates at either edge.
-* Their area is 0.15 of an input device, where the schematic trips 0.05 mV
-* below VREF at tt and 0.07 mV above it at slow. At fast it trips 0.23 mV
-* below, and there the kick size hardly matters (0.07 mV for each um of width).
-XMKP   CLK    INP    CLK    VSS   sg13_lv_nmos w=3.7u  l=4u    ng=1 as=1.26p   ad=1.26p   ps=8.08u   pd=8.08u  ; gate shared with the pair, so the same length
-XMKN   CLK    INN    CLK    VSS   sg13_lv_nmos w=3.7u  l=4u    ng=1 as=1.26p   ad=1.26p   ps=8.08u   pd=8.08u
+* the reverse at reset. Their channels are on while the comparator is idle and
+* load the RBIAS pin, 47 fF for each um of width, so they stay at a tenth of
+* the pair's area and return about a tenth of its charge. The rest is made
+* alike on both gates by the reference input network.
+XMKP   CLK    INP    CLK    VSS   sg13_lv_nmos w=2.4u  l=4u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u  ; gate shared with the pair, so the same length
+XMKN   CLK    INN    CLK    VSS   sg13_lv_nmos w=2.4u  l=4u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u
 
 .ends comparator_core

@@ -15,10 +15,14 @@ XMCN2  CLK    pulseb VSS    VSS   sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p  a
 XMCP2  CLK    pulseb VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u
 
 * Reference input network
-* INN gets the same source impedance as the RBIAS pin (60 kohm, 2 pF and its
-* wire), so what is left of the kickback decays alike on both gates.
-XRREF  INN    INNF   VSS          rhigh        w=0.5u  l=18u
-XCREF  INNF   VSS                 cap_cmim     w=39u   l=39u
+* INN gets the source impedance of the RBIAS pin (60 kohm, 2 pF and its wire),
+* so the kickback is alike on both gates. The pin's parts are off chip and do
+* not move with the corners, so the network uses the kit's steadiest ones: rppd
+* moves 9% and an NMOS capacitor in inversion 3%, where rhigh moved 40% and
+* cap_cmim 10% and shifted the trip point by up to 1.2 mV. The capacitor's gate
+* leaks 8 nA at fast, 0.5 mV across the resistor, which its size allows for.
+XRREF  INN    INNF   VSS          rppd         w=0.5u  l=115u   ; 58.6 kohm at tt
+XMCREF VSS    INNF   VSS    VSS   sg13_lv_nmos w=10u   l=18.2u ng=1 as=3.4p    ad=3.4p    ps=20.7u   pd=20.7u  ; 2.14 pF at 0.6 V, sized for the trip point at tt
 
 * Output inverters
 * They give OUTP and OUTN equal loads whatever the latch holds, so the last

@@ -32,7 +32,7 @@ WIRE       = 0.20
 # B over A in the right columns, so every device has one finger on each side.
 
 PAIR_FINGER = 12.0        # half of XMIP and XMIN
-KICK_FINGER = 1.85        # half of XMKP and XMKN
+KICK_FINGER = 1.2        # half of XMKP and XMKN
 GATE_LENGTH = 4.0
 
 PAIR       = (1.2, 1.2 + PAIR_FINGER)   # pair column, distance from the axis
