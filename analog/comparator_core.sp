@@ -26,10 +26,10 @@ XMRDN  dn     CLK    VDDA   VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   a
 * Kick cancellation
 * The dummies' channels empty as CLK rises while the pair's channels fill, and
 * the reverse at reset. Their channels are on while the comparator is idle and
-* load the RBIAS pin, 47 fF for each um of width, so they stay at a tenth of
-* the pair's area and return about a tenth of its charge. The rest is made
+* load the RBIAS pin, 47 fF for each um of width, so they stay at a twentieth
+* of the pair's area and return about 18 fC of its 410 fC. The rest is made
 * alike on both gates by the reference input network.
-XMKP   CLK    INP    CLK    VSS   sg13_lv_nmos w=2.4u  l=4u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u  ; gate shared with the pair, so the same length
-XMKN   CLK    INN    CLK    VSS   sg13_lv_nmos w=2.4u  l=4u    ng=1 as=0.816p  ad=0.816p  ps=5.48u   pd=5.48u
+XMKP   CLK    INP    CLK    VSS   sg13_lv_nmos w=1.2u  l=4u    ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u  ; gate shared with the pair, so the same length
+XMKN   CLK    INN    CLK    VSS   sg13_lv_nmos w=1.2u  l=4u    ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
 
 .ends comparator_core

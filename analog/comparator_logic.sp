@@ -22,7 +22,7 @@ XMCP2  CLK    pulseb VDDA   VDDA  sg13_lv_pmos w=1.6u  l=0.5u  ng=1 as=0.544p  a
 * cap_cmim 10% and shifted the trip point by up to 1.2 mV. The capacitor's gate
 * leaks 8 nA at fast, 0.5 mV across the resistor, which its size allows for.
 XRREF  INN    INNF   VSS          rppd         w=0.5u  l=115u   ; 58.6 kohm at tt
-XMCREF VSS    INNF   VSS    VSS   sg13_lv_nmos w=10u   l=18.2u ng=1 as=3.4p    ad=3.4p    ps=20.7u   pd=20.7u  ; 2.14 pF at 0.6 V, sized for the trip point at tt
+XMCREF VSS    INNF   VSS    VSS   sg13_lv_nmos w=10u   l=17.9u ng=1 as=3.4p    ad=3.4p    ps=20.7u   pd=20.7u  ; 2.11 pF at 0.6 V, sized for the trip point at tt
 
 * Output inverters
 * They give OUTP and OUTN equal loads whatever the latch holds, so the last

@@ -32,7 +32,7 @@ WIRE       = 0.20
 # B over A in the right columns, so every device has one finger on each side.
 
 PAIR_FINGER = 12.0        # half of XMIP and XMIN
-KICK_FINGER = 1.2        # half of XMKP and XMKN
+KICK_FINGER = 0.6        # half of XMKP and XMKN
 GATE_LENGTH = 4.0
 
 PAIR       = (1.2, 1.2 + PAIR_FINGER)   # pair column, distance from the axis
@@ -160,7 +160,10 @@ def draw_side(cell, sign):
     side.box(METAL1, 0, tail - STRAP / 2, PAIR[0] + 0.2, tail + STRAP / 2)
 
     # Kick devices on CLK
+    # A kick finger with one contact a row leaves its strap too small for a
+    # via (M1.d, V1.c1), so every via gets a pad of its own.
     for y in straps:
+        side.box(METAL1, CLOCK_TRACK - 0.25, y - STRAP / 2, CLOCK_TRACK + 0.25, y + STRAP / 2)
         side.via(VIA1, CLOCK_TRACK, y)
 
     # Input gates out to their risers
