@@ -548,3 +548,22 @@ changes 0.25 us after each clock edge, which gives the same decisions. The
 whole-circuit benches were not checked for the same hazard, which needs a
 comparator output in the same timestep as a clock edge that changes a logic
 output.
+
+41. Trip point of the larger pair followed the reference network
+----------------------------------------------------------------
+
+The comparator pair grown four times (24 um by 4 um) takes about 410 fC
+from each gate at the clock edge, and the kick devices return only part of
+it. The first cut kept the rhigh resistor and the MIM capacitor on INN and
+cut the kick devices to 2.4 um by 4 um so that the pin could carry the
+pair, and the drawn core tripped at +1.21 mV at slow and -0.42 mV at fast.
+The trip point followed the difference between the kick on the pin, whose
+2 pF does not move with the corners, and the kick on INN, whose MIM
+capacitor moves by 10% and whose rhigh resistor by 35% to 40%. At slow it
+moved 0.85 mV for each um of kick width. INN now has an rppd resistor of
+the same 58.6 kOhm and an NMOS capacitor in inversion (10 um by 17.9 um,
+2.11 pF), which move by about 9% and 3% over the corners. With kick devices
+of 2.4 um the core then tripped within 0.16 mV at every corner, but
+pin_residual read 0.1998 step at fast_wcs_cold, so the kick devices are
+1.2 um by 4 um, a twentieth of the pair. The one-contact kick finger failed
+M1.d and V1.c1 until each clock via got its own Metal1 pad.
