@@ -338,9 +338,9 @@ and are listed in the pending list until they are.
 
 
 The following table lists the findings of the review of the second stage as
-landed that this release covers. DR-31, DR-33 and DR-35 to DR-38 concern the
-wake at the crossed corners, the parked DAC units, the coarse range and the
-larger PMOS units, which are not built yet.
+landed and of the plan of the third stage that this release covers. DR-33
+and DR-37 concern the parked DAC units and the active current, which are not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -351,18 +351,33 @@ larger PMOS units, which are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - DR-31
+     - ff devices at -20 C and 1.08 V with wcs resistors: the wake timer,
+       discharged by a tap on the trimmed IMASTER, releases the hold while
+       VBP is 11 mV low, and every output peaks 9.9% to 12.9% over its
+       final value.
+     - serious
+     - The timer is discharged by one finger of the reference's M1 on VBN,
+       so its delay scales with the current that restores VBP (Design
+       failures, note 38).
+     - bench ``wake`` in the crossings configuration, rows
+       ``wake_overshoot`` and ``wake_settle`` at its four crossings and at
+       the three corners, goals ``wake_overshoot_worst_pct`` and
+       ``wake_settle_worst_us``
    * - DR-32
      - The bound with mismatch reads 7.16% against the 7% goal, from 2.91%
        at fast with 72 kOhm (code 20), a comparator three sigma of 4.74 mV
        and a sink ratio three sigma of 3.45% at slow.
      - serious
-     - The NMOS sink and copy units are 1.8 times their area at the same
-       W/L, and the input unit is smaller so that IMASTER keeps its load
-       (Design failures, notes 34 and 35). A larger comparator pair was
-       tried and kept out (note 36). The coarse range is not built yet.
-     - bench ``copy_ratio`` with 20 samples at every corner, rows
-       ``copy_ratio_sink`` and ``copy_ratio_source``, goal
-       ``bound_with_mismatch_pct``
+     - The coarse range keeps every power-on search at code 40 or above
+       (DR-36, DR-38). The NMOS sink and copy units are 1.8 times their
+       area at the same W/L (notes 34 and 35), the PMOS units twice their
+       area (note 39), and the comparator's pair and kick devices four
+       times (note 41).
+     - row ``search_code``, bench ``copy_ratio`` with 20 samples at every
+       corner in the range that its search takes, rows ``copy_ratio_sink``
+       and ``copy_ratio_source``, goals ``bound_with_mismatch_pct`` and
+       ``bound_with_mismatch_stretch_pct``
    * - DR-34
      - Magic's netlists of the drawn leaves hold every finger and dummy as a
        device, so the whole-circuit benches take about 1.8 times as long
@@ -374,3 +389,35 @@ larger PMOS units, which are not built yet.
        used, because it stalled the wake run at fast (note 37).
      - CI wall time (README, section 3), tests in
        tests/test_merge_fingers.py, every whole-circuit bench
+   * - DR-35
+     - Growing the PMOS units alone leaves a bound of about 5.5% at code 40
+       against the 5% goal.
+     - serious
+     - The NMOS sink and copy units grow as in DR-32 and the comparator's
+       pair four times. The PMOS units grow only twice, because four and
+       three times their area put the VGP pole past the settling rows
+       (note 39).
+     - rows ``mirror_settle``, ``array_settle`` and ``copy_ratio_sink``,
+       goal ``bound_with_mismatch_stretch_pct``
+   * - DR-36
+     - A range unit switched in its drain keeps its gate on IMASTER, which
+       then carries 1.7 pF to 2.6 pF more, and mirror_settle comes to
+       322 ns to 367 ns with RANGE low.
+     - serious
+     - The range unit's gate is switched, joined to IMASTER while RANGE is
+       high and clamped to VSS while it is low. The switch is weak, so the
+       held outputs take no kick when the unit joins (a spike of 189% of
+       the final output at fast with a 4 um switch).
+     - rows ``mirror_settle`` (RANGE low), ``mirror_settle_range`` and
+       ``array_settle_range`` (RANGE high), ``early_peak``; fault
+       ``half_lsb_range`` on row ``half_lsb``
+   * - DR-38
+     - A range decision on every new search on wake delays READY past
+       20 us at the slow corner.
+     - serious
+     - Only the power-on search decides RANGE, which is held through sleep
+       with the code. The new search on wake is not built yet and will keep
+       the held RANGE.
+     - bench ``sar_bench`` (RANGE held through sleep and wake, decided on
+       both sides of the boundary and with the comparator undecided), fault
+       ``range_sense``
