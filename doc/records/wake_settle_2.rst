@@ -37,4 +37,5 @@ goal was still missed. At tt VBP was within 0.1 mV of its final value 1 us
 after the wake, but the start-up let go late at the cold corners, with VBP
 20 mV to 58 mV below its final value, and early at the hot corners, with VBP
 90 mV to 180 mV above it. The reference then recovers with a time constant
-near 1 us. The change was kept as the best design.
+near 1 us. The change was kept as the best design. A second run of the wake
+bench with sleep requested at 41 us gave the same figures within 1 ns.
