@@ -38,4 +38,6 @@ after the wake, but the start-up let go late at the cold corners, with VBP
 20 mV to 58 mV below its final value, and early at the hot corners, with VBP
 90 mV to 180 mV above it. The reference then recovers with a time constant
 near 1 us. The change was kept as the best design. A second run of the wake
-bench with sleep requested at 41 us gave the same figures within 1 ns.
+bench, on the later range work with sleep requested at 41.25 us, gave figures
+within 7 ns of these (4.40 us at fast, 5.19 us at fast_hot_low and 4.84 us at
+slow_bcs_hot) and the same overshoot within 0.01 points.
