@@ -305,9 +305,9 @@ and are listed in the pending list until they are.
      - serious
      - The start-up pulls VBPC with VBP and lets go at a few percent of the
        bias current, the VBPC feed is four times wider, and a wake timer in
-       bank_control holds every output until a sixteenth of the restarted
-       master current has discharged a 1.9 pF capacitor (Design failures,
-       note 27).
+       bank_control holds every output until its capacitor has been
+       discharged (Design failures, note 27). The timer now tracks the
+       reference current (DR-31).
      - bench ``wake``, rows ``wake_overshoot`` and ``wake_settle`` at every
        corner, on the extracted legs, mirror and comparator core
    * - DR-26

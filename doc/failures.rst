@@ -567,3 +567,31 @@ of 2.4 um the core then tripped within 0.16 mV at every corner, but
 pin_residual read 0.1998 step at fast_wcs_cold, so the kick devices are
 1.2 um by 4 um, a twentieth of the pair. The one-contact kick finger failed
 M1.d and V1.c1 until each clock via got its own Metal1 pad.
+
+42. Wake settling against its 3 us goal
+---------------------------------------
+
+On wake with the code held, the outputs settled to 2% in 4.60 us, 5.56 us
+and 5.73 us at tt, slow and fast_hot_low, against the project's goal of
+3 us. The reference's cascode bias VBNC was fed from VBP by two DAC units,
+so on wake it lagged VBP and held the legs' currents low. The start-up
+lets go when VBNC rises, so it let go late at the cold corners (VBP 20 mV
+to 50 mV below its final value) and early at the hot ones (VBP up to
+240 mV above it). From either side the reference recovers with a time
+constant near 1 us, set by the 15 pF on VBP. The feed is now 8 units, the
+start-up's pull on VBP is twice as wide and the wake timer's capacitor is
+30 um square, which brought the worst settling to 5.42 us (slow_cold_high)
+with the overshoot at most 4.09%. The start-up's release still moves with
+temperature and supply, because its pull-up XMS1 is a fixed PMOS current
+while the reference current rises with temperature, so the goal stays open
+after the three attempts recorded as Wake settling, attempts 1 to 3.
+
+43. Sleep request lost in the wake bench
+----------------------------------------
+
+With the coarse range, calibration ends at 37.5 us at fast_wcs_cold, and the
+wake bench requested sleep at 38 us, on a falling clock edge. pd never
+rose, and the run reported a core that was not powered down. Note 40 gives
+the mechanism. The bench now requests sleep at 41.25 us and wakes at
+71.25 us, both 0.25 us after a clock edge, and the wake figures moved by
+less than 7 ns.
