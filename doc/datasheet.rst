@@ -14,7 +14,8 @@ makes the reference current. A 7-bit binary DAC of unit PMOS mirrors scales it
 into the master current, where code 64 gives unity and codes 32 to 127 span
 0.5 to 2 times. A wide-swing cascode mirror bank, whose cascodes are biased
 from its own diodes, copies the master into four NMOS sinks, two PMOS sources
-and one calibration copy. After every power-on a SAR search in SystemVerilog
+and one calibration copy. A range bit RANGE halves the gain from the master
+to every copy, so that no calibration ends below code 40. After every power-on a SAR search in SystemVerilog
 trims the DAC until the calibration copy develops VREF (0.6 V) across the
 external resistor RBIAS, so every output lands on 0.6 V/RBIAS (10 uA at
 60 kOhm). The code is held through sleep, and the analog core wakes in
@@ -55,8 +56,9 @@ ISRC0, ISRC1  analog     PMOS sources of 0.6 V/RBIAS, up to VDDA - 0.35 V
 READY         output     1 once calibrated, the code is valid
 ============  =========  ===================================================
 
-The logic (logic/sar.sv) has the following ports. Its code output is also
-brought out for test and readback as CODE[6:0].
+The logic (logic/sar.sv) has the following ports. Its code and range outputs
+are also brought out for test and readback as CODE[6:0] and RANGE. The analog
+top takes the range through L_RANGE, beside L_CODE0 to L_CODE6.
 
 =========  =========  ==================================================
 Port       Direction  Function
@@ -66,6 +68,7 @@ rst_n      input      RSTN of the POR, synchronised inside
 sleep      input      SLEEP
 cmp        input      comparator decision, 1 while the pin is below VREF
 code[6:0]  output     trim code, live trial bit during the search
+range      output     1 halves the gain from the master to every copy
 ready      output     1 once calibrated
 pd         output     sleep and ready, powers the analog core down
 cal_en     output     calibration copy and comparator on
@@ -262,8 +265,9 @@ total.
 --------
 
 The calibration runs from the 1 MHz CLK. After RSTN rises and passes the
-two-flop synchroniser, the logic sets code 64 and waits eight cycles, decides
-seven bits, one a cycle, and spends one verify cycle before READY rises. The
+two-flop synchroniser, the logic sets code 40 and waits eight cycles, decides
+the range, sets code 64 and waits two cycles, decides seven bits, one a cycle,
+and spends one verify cycle before READY rises, 21 cycles in all. The
 following table gives the timing figures of the sign-off run of commit
 f4a113c (schematic, extracted core where the bench holds the drawn leaves).
 
@@ -315,16 +319,29 @@ signoff/crossings.toml`` on commit f4a113c), below the 3 us limit (section
 
 The supply ramp coupled onto the POR's timing capacitor holds RSTN low until
 the running reference has discharged it. The logic leaves reset through a
-two-flop synchroniser, sets code 64 with CALEN and HALFEN high and waits eight
-clock cycles for the pin to settle. It then decides one bit a clock, most
-significant first. During a decision the DAC sees the registered code with the
+two-flop synchroniser, sets code 40 with RANGE low and CALEN and HALFEN high,
+and waits eight clock cycles for the pin to settle. The comparison on the
+last of them decides the range. RANGE is set when the pin is above VREF,
+which means that full gain would need a code below 40. The code then goes to
+64 with the chosen range, and after two more cycles the logic decides one bit
+a clock, most significant first. During a decision the DAC sees the registered code with the
 bit under test replaced by the comparator's live output and the next bit set,
 so the pin has about 950 ns to settle before the next comparison. CMP is 1
 while the pin is below VREF, so a bit is kept while the calibration copy is
 too small.
 
+With RANGE high a second NMOS input unit, in the same common centroid as the
+first, joins IMASTER through a gate switch, so every copy, the calibration
+copy included, carries half the DAC current. With RANGE low its gate is
+clamped to VSS and IMASTER sees only its cascode's drain junction. Near the
+boundary either range is valid, because a full-gain code of 40 is a
+half-gain code of 80. Final codes lie in 40 to 127 with RANGE low and in 40
+to about 82 with RANGE high. RANGE is held through sleep with the code.
+
 The calibration copy carries a half-LSB sink while HALFEN is high, so the
 search ends on the code nearest to the target rather than the one below it.
+With RANGE high a second diode joins the half-LSB sink's line, so it takes
+half a step of the halved gain.
 After bit 0 one verify cycle follows at the final code with HALFEN low, and
 READY then rises, CALEN falls and the comparator clock stops.
 
@@ -338,7 +355,8 @@ join their lines from their off rails, so the outputs rise to their values
 from below.
 
 The following figure shows a calibration at the typical corner with 60 kOhm.
-The code is 54 during reset, 64 while the pin settles, and the search ends on
+The code is 54 during reset, 40 while the pin settles, 64 after the range
+decision (RANGE stays low at tt), and the search ends on
 code 53, after which READY rises and CALEN removes the calibration copy.
 
 .. figure:: calibration.png
@@ -358,9 +376,12 @@ held through sleep, and the outputs return without a new calibration.
 On wake the start-up pulls VBP weakly and VBPC hard, so the PMOS cascodes
 conduct as soon as VBP moves, and it lets go once the reference's cascode bias
 carries a few percent of its current. The bank's wake timer holds every
-output from PD until a 1.9 pF capacitor, precharged in sleep, has been
-discharged by a sixteenth of the master current, which flows only once the
-restarted reference and DAC deliver it. The outputs are then released onto
+output from PD until a 1.2 pF capacitor, precharged in sleep, has been
+discharged by a copy of one finger of the reference's M1, an eighth of the
+reference current. The delay then scales with the current that restores VBP,
+which spreads 3.7 times over the corners, where a copy of the trimmed master
+current released the hold with VBP still 11 mV low at a cold crossed corner
+(Design failures, note 38). The outputs are then released onto
 settled lines and rise from below. In sleep every path of the timer has two
 off devices.
 
@@ -379,8 +400,9 @@ model/selbias.va is a Verilog-A model of the loop for OpenVAF, built with
 ``make model``. It has the following equations, with the code taken from the
 logic levels of CODE[6:0]:
 
-* calibration copy into the pin, (ratio x i0 x code / 64 - ihalf x HALFEN),
-  fading over the last 0.15 V below VDDA,
+* calibration copy into the pin, (ratio x i0 x code / 64 - ihalf x HALFEN)
+  with RANGE low and (ratio2 x i0 x code / 64 - ihalf2 x HALFEN) with RANGE
+  high, fading over the last 0.15 V below VDDA,
 * comparator output high while the pin lies below VREF + offset.
 
 The model is continuous in time. The comparator's SR latch is represented by
