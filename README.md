@@ -101,8 +101,8 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | trim_array | analog/trim_array.sp | 127 unit PMOS mirrors, half-LSB unit, dummies (typed out by analog/trim_gen.py) |
 | trim_switch | analog/trim_switch.sp | cascodes and steering pairs with their drivers (typed out by analog/trim_gen.py) |
 | trim_dac | analog/trim_dac.sp | parent of the array and the switches |
-| bank_mirror | analog/bank_mirror.sp | drawn: six NMOS and four PMOS units with their ten cascodes, every gate on its own port |
-| bank_control | analog/bank_control.sp | output hold with its wake timer, gate switches, cascode-bias diodes, clamps, half-LSB sink |
+| bank_mirror | analog/bank_mirror.sp | drawn: seven NMOS units (input, range, copy, four sinks) and four PMOS units with their eleven cascodes, every gate on its own port |
+| bank_control | analog/bank_control.sp | output hold with its wake timer, gate switches, range switches, cascode-bias diodes, clamps, half-LSB sink |
 | bank | analog/bank.sp | parent of the mirror and the control |
 | comparator_core | analog/comparator_core.sp | drawn: input pair and kick devices, cross-coupled latch, resets, tail |
 | comparator_logic | analog/comparator_logic.sp | clock buffer, evaluation pulse, INN network, SR latch and buffers |
@@ -115,6 +115,7 @@ The following table lists the blocks. Each is one subcircuit in one file.
 | routed SAR | flow/ | ORFS design configuration, SDC and the script that runs the kit's flow at the slow and fast corners |
 | loop model | model/selbias.va | Verilog-A model of the reference, the DAC, the calibration copy and the comparator threshold |
 | drawn leaves | layout/trim_array.py, ref_legs.py, bank_mirror.py, comparator_core.py | one gdstk script a leaf, `make layout` writes build/gds/LEAF.gds |
+| kit layers | layout/kit.py | the PDK's layers, contact and via rules and the drawing primitives that the leaf scripts share |
 | rule script | layout/rules.py | the project's own LU.b and wide-metal spacing measurement, with the klayout module |
 | merged netlists | layout/merge_fingers.py | the extracted leaves with exactly parallel fingers as one device and shorted dummies dropped, which the whole-circuit benches simulate |
 
@@ -143,7 +144,7 @@ The following table gives the other targets.
 | `make layout` | build/gds/trim_array.gds, ref_legs.gds, bank_mirror.gds and comparator_core.gds |
 | `make merged` | build/merged/LEAF.spice, the merged netlist of each drawn leaf from `signoff extract` (never committed) |
 | `make crossings` | the block benches at the crossed corners, outside CI |
-| `make plots` | the datasheet curves doc/*.png from a finished sign-off run of selbias (RUN, by default build/signoff/selbias) |
+| `make plots` | the datasheet curves doc/*.png from finished sign-off runs of selbias and of the crossings (RUN and CROSSINGS_RUN, by default build/signoff/selbias and build/signoff/crossings) |
 
 `.ci/run` installs what CI needs (Debian's make, g++, python3-venv and rsync, and the PyPI packages into build/venv), checks for ngspice, Verilator, OpenVAF, Icarus, OpenROAD, Yosys, KLayout and the flow under FLOW_HOME, builds the co-simulation library, the model, the layout with its merged netlists, the tables and the routed SAR, runs `make test` and prints `signoff/pending`. The rule script and its tests run under $PYTHON_EXE, the kit tools' Python with the klayout module. Its measured wall time on 8 cores was 15 minutes 37 seconds (937 s from its own clock) on a fresh clone of commit dc35f5b with an empty HOME, within the 25-minute budget, and every figure of the selbias run equalled that of the table in section 1. With Magic's netlists of the drawn leaves, where every finger and dummy is a device, CI took 27 minutes 55 seconds on commit 2be2861, over the 25-minute budget. The whole-circuit benches now simulate the leaves with exactly parallel fingers merged, which runs a power-up calibration about three times as fast with the same figures, and the power-up and model runs stop once their figures are read (Design failures, note 33). `signoff run signoff/selbias.toml` alone took 11 minutes 53 seconds with six cores on commit f4a113c.
 
