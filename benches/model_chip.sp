@@ -8,7 +8,7 @@ selbias model chip: whole transistor circuit, calibration against RBIAS
 * Supplies
 * ------------------------------------------------------------------------------
 * As in the power-up bench. Only the final code is read, so the run stops
-* 4.5 us after READY at the slowest corner (33.5 us).
+* 1.5 us after READY at the slowest corner (36.5 us).
 
 .param tramp = 10u
 VDDA   vdda      0 PWL(0 0 {tramp} {vdd})
@@ -16,6 +16,11 @@ VDDD   vddd      0 PWL(0 0 {tramp} {vddd})
 VSLEEP sleep_src 0 0
 
 .include $ROOT/benches/selbias_tb.inc
+
+* Every node gets 1 Tohm to ground and abstol is 10 pA, as in the wake
+* deck, because the run at slow with 48 kOhm stopped on a time step too small
+* at 33.6 us, near the end of the verify cycle.
+.option rshunt=1e12 abstol=1e-11
 
 * ------------------------------------------------------------------------------
 * Control

@@ -19,13 +19,18 @@ VSLEEP sleep_src 0 0
 
 .include $ROOT/benches/selbias_tb.inc
 
+* Every node gets 1 Tohm to ground and abstol is 10 pA, as in the wake
+* deck, because the run at slow with 48 kOhm stopped on a time step too small
+* at 33.6 us, near the end of the verify cycle.
+.option rshunt=1e12 abstol=1e-11
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 
 * The post script reads the outputs up to 20 us after READY, which rises by
-* 33.5 us at every corner. The run stops 4.5 us later, so that three more
-* calibration cycles still fit.
+* 36.5 us at every corner. The run stops 1.5 us later, so that one more
+* calibration cycle still fits.
 
 .control
 set num_threads=1
