@@ -20,7 +20,7 @@
 XWT_P    tnode   PDB     VDDA    VDDA sg13_lv_pmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge in sleep
 XWT_N    tdis    VBNREF  VSS     VSS  sg13_lv_nmos w=5.35u  l=4u    ng=1 as=1.82p ad=1.82p ps=11.4u pd=11.4u ; one finger of the reference's M1, as a narrower copy carries far less per width in weak inversion
 XWT_E    tnode   PDB     tdis    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; second off device in sleep
-XWT_C    tnode   VSS             cap_cmim     w=30u    l=30u                                                 ; 1.2 pF
+XWT_C    tnode   VSS             cap_cmim     w=38u    l=38u                                                 ; 1.9 pF, release 4.9 us after wake at the slowest recovery
 XWI1_N   tdone   tnode   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long devices against crowbar current on the slow edge
 XWI1_P   tdone   tnode   VDDA    VDDA sg13_lv_pmos w=0.3u   l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWI2_N   tbusy   tdone   VSS     VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter, drives the NOR alone

@@ -6,11 +6,10 @@
 
 * Cascode bias
 * Narrow long diodes fed from the PMOS mirror, so the bias tracks IREF and
-* comes up as soon as the start-up pulls VBP low. The feed is 8 units because
-* with 2 the bias lagged VBP on wake and held the legs' currents low.
-XMPN   VBNC   VBP    VDDA  VDDA  sg13_lv_pmos w=10.08u l=10u ng=8  as=2.14p  ad=1.71p  ps=16u   pd=12.8u  ; 8 units, 1.44 uA
-XMNB   VBNC   VBNC   VSS   VSS   sg13_lv_nmos w=1.2u   l=16u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u ; gm/ID 6, VDS of M1 near 0.15 V
-XMNPC  pnc    VBNC   VSS   VSS   sg13_lv_nmos w=1.2u   l=16u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as XMNB, 1.4 uA
+* comes up as soon as the start-up pulls VBP low.
+XMPN   VBNC   VBP    VDDA  VDDA  sg13_lv_pmos w=2.52u  l=10u ng=2  as=0.857p ad=0.479p ps=6.4u pd=3.28u  ; 2 units, 0.36 uA
+XMNB   VBNC   VBNC   VSS   VSS   sg13_lv_nmos w=0.3u   l=16u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gm/ID 6, VDS of M1 near 0.15 V
+XMNPC  pnc    VBNC   VSS   VSS   sg13_lv_nmos w=1.2u   l=16u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u ; four times XMNB, 1.4 uA
 XMNPCC VBPC   PDB    pnc   VSS   sg13_lv_nmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; second off device in sleep
 XMPB2  VBPC   VBPC   VDDA  VDDA  sg13_lv_pmos w=3.6u   l=16u ng=1  as=1.22p  ad=1.22p  ps=7.88u pd=7.88u ; gm/ID 6, unit VSD near 0.2 V
 
@@ -22,8 +21,8 @@ XMPB2  VBPC   VBPC   VDDA  VDDA  sg13_lv_pmos w=3.6u   l=16u ng=1  as=1.22p  ad=
 * operating point on wake, and every output with it.
 XMSPD  sx     PD     VDDA  VDDA  sg13_lv_pmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; off in sleep
 XMS1   st     VSS    sx    VDDA  sg13_lv_pmos w=0.5u   l=40u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; weak pull-up, about 0.2 uA
-XMS2   st     VBNC   VSS   VSS   sg13_lv_nmos w=4u     l=16u  ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u ; 3.3 times XMNB, outruns XMS1 at 4% of the bias current
-XMS3   VBP    st     s3    VSS   sg13_lv_nmos w=1u     l=16u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; brings VBP to its operating point within 1 us at tt
+XMS2   st     VBNC   VSS   VSS   sg13_lv_nmos w=4u     l=16u  ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u ; 13 times XMNB, outruns XMS1 at 4% of the bias current
+XMS3   VBP    st     s3    VSS   sg13_lv_nmos w=0.5u   l=16u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; about 2 uA, below IREF, so the PMOS diode clamps VBP
 XMS4   VBPC   st     s3    VSS   sg13_lv_nmos w=0.5u   l=4u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; overruns XMPB2, cascodes on
 XMS3E  s3     PDB    VSS   VSS   sg13_lv_nmos w=2u     l=0.13u ng=1 as=0.68p ad=0.68p  ps=4.68u pd=4.68u ; second off device in sleep
 XMSDN  st     PD     VSS   VSS   sg13_lv_nmos w=0.5u   l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

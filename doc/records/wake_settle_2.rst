@@ -37,7 +37,11 @@ goal was still missed. At tt VBP was within 0.1 mV of its final value 1 us
 after the wake, but the start-up let go late at the cold corners, with VBP
 20 mV to 58 mV below its final value, and early at the hot corners, with VBP
 90 mV to 180 mV above it. The reference then recovers with a time constant
-near 1 us. The change was kept as the best design. A second run of the wake
+near 1 us. The change was first kept as the best design, but the crossings
+configuration then read the POR's release at 10.02 us to 10.09 us after the
+reference starts at fast_wcs_cold, against at most 10 us (9.58 us before),
+because the reference starts later when cold with the wider feed, so the
+change was not kept. A second run of the wake
 bench, on the later range work with sleep requested at 41.25 us, gave figures
 within 7 ns of these (4.40 us at fast, 5.19 us at fast_hot_low and 4.84 us at
 slow_bcs_hot) and the same overshoot within 0.01 points.
