@@ -578,13 +578,16 @@ so on wake it lagged VBP and held the legs' currents low. The start-up
 lets go when VBNC rises, so it let go late at the cold corners (VBP 20 mV
 to 50 mV below its final value) and early at the hot ones (VBP up to
 240 mV above it). From either side the reference recovers with a time
-constant near 1 us, set by the 15 pF on VBP. The feed is now 8 units, the
-start-up's pull on VBP is twice as wide and the wake timer's capacitor is
-30 um square, which brought the worst settling to 5.42 us (slow_cold_high)
-with the overshoot at most 4.09%. The start-up's release still moves with
-temperature and supply, because its pull-up XMS1 is a fixed PMOS current
-while the reference current rises with temperature, so the goal stays open
-after the three attempts recorded as Wake settling, attempts 1 to 3.
+constant near 1 us, set by the 15 pF on VBP. A feed of 8 units, a start-up
+pull on VBP twice as wide and a wake timer capacitor 30 um square brought
+the worst settling to 5.42 us (slow_cold_high) with the overshoot at most
+4.09%, but the reference then started later when cold, and the POR's
+release read 10.02 us to 10.09 us after the reference starts at
+fast_wcs_cold, against at most 10 us. That change was not kept. The
+start-up's release moves with temperature and supply, because its pull-up
+XMS1 is a fixed PMOS current while the reference current rises with
+temperature, so the goal stays open after the three attempts recorded as
+Wake settling, attempts 1 to 3.
 
 43. Sleep request lost in the wake bench
 ----------------------------------------
