@@ -209,7 +209,7 @@ def worst_row(run, row):
     return max(found)[1]
 
 
-def draw_wake(run, out, corner, name):
+def draw_wake(run, out, corner, file_name):
     folder = bench_folder(run, "wake", corner)
     plot = read_raw(folder / "wake.raw").last
     vddd = deck_parameter(folder, "vddd")
@@ -230,7 +230,7 @@ def draw_wake(run, out, corner, name):
     axes.set_xlabel("time after SLEEP falls (us)")
     axes.set_ylabel("output current (uA)")
     axes.legend(loc="lower right", fontsize=8)
-    save(figure, out / name)
+    save(figure, out / file_name)
 
 
 def plot_wake(run, out):
