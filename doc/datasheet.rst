@@ -29,7 +29,7 @@ Every device is sg13_lv of the IHP SG13G2 PDK. The supply range is 1.08 V to
 
 Every figure in this datasheet names its source. Unless a section says
 otherwise, figures come from the sign-off run ``signoff run
-signoff/selbias.toml`` of commit f4a113c, run on its own outside CI (section
+signoff/selbias.toml`` of commit 14466b1, run on its own outside CI (section
 7.1), with the four drawn leaves (trim array, reference legs, bank mirror and
 comparator core) as the netlists extracted from their layouts with exactly
 parallel fingers merged, and the other blocks as schematics ("schematic,
@@ -88,29 +88,31 @@ after calibration on nominal devices (bench powerup, schematic, extracted
 core) beside the untrimmed outputs at the reset code 54 (bench untrimmed,
 schematic, extracted trim array, ref legs and bank mirror).
 
-======  =====  ====  =====  =====  ======  =====  =========
-Corner  RBIAS  Code  ISNK0  ISRC0  Error   Bound  Untrimmed
-======  =====  ====  =====  =====  ======  =====  =========
-tt      48 k   66    12.50  12.52  +0.17%  1.03%  -18.5%
-tt      60 k   53    9.990  10.01  +0.11%  1.24%  +1.8%
-tt      72 k   44    8.260  8.281  -0.89%  1.45%  +22.2%
-slow    48 k   113   12.55  12.55  +0.39%  0.49%  -51.8%
-slow    60 k   90    9.992  9.995  -0.08%  0.64%  -39.8%
-slow    72 k   75    8.333  8.338  +0.05%  0.78%  -27.7%
-fast    48 k   30    12.41  12.44  -0.76%  2.18%  +80.2%
-fast    60 k   24    9.882  9.915  -1.18%  2.50%  +125.3%
-fast    72 k   20    8.207  8.236  -1.51%  2.86%  +170.3%
-======  =====  ====  =====  =====  ======  =====  =========
+======  =====  ========  =====  =====  ======  =====  =========
+Corner  RBIAS  Code      ISNK0  ISRC0  Error   Bound  Untrimmed
+======  =====  ========  =====  =====  ======  =====  =========
+tt      48 k   66        12.49  12.51  +0.11%  1.03%  -18.6%
+tt      60 k   53        9.981  10.00  -0.19%  1.25%  +1.7%
+tt      72 k   44        8.251  8.272  -0.99%  1.49%  +22.1%
+slow    48 k   112       12.44  12.44  -0.51%  0.50%  -51.8%
+slow    60 k   90        9.991  9.996  -0.09%  0.66%  -39.8%
+slow    72 k   75        8.332  8.338  +0.06%  0.83%  -27.7%
+fast    48 k   60, R 1   12.41  12.45  -0.74%  1.35%  +78.9%
+fast    60 k   48, R 1   9.884  9.917  -1.16%  1.47%  +123.6%
+fast    72 k   40, R 1   8.209  8.238  -1.49%  1.65%  +168.3%
+======  =====  ========  =====  =====  ======  =====  =========
 
 Currents are in uA, and ISNK1 to ISNK3 equal ISNK0 and ISRC1 equals ISRC0 on
-nominal devices. The error is that of the output furthest from 0.6 V/RBIAS,
-with its sign. The specification allows at most 7% for the trimmed error and
-for the bound, and the largest figures are 1.51% and 2.86% (fast, 72 kOhm).
+nominal devices. "R 1" marks a calibration that set RANGE. The error is that
+of the output furthest from 0.6 V/RBIAS, with its sign. The specification allows at most 7% for the trimmed error and
+for the bound, and the largest figures are 1.49% and 1.65% (fast, 72 kOhm).
 The untrimmed column is the output at code 54 against the same target, so the
-trim reduces a spread of -51.8% to +170.3% to within -1.51% to +0.39%. The
+trim reduces a spread of -51.8% to +168.3% to within -1.49% to +0.11%. The
 search ends within 1 LSB of the pin's trip point at every corner and RBIAS
-(loop_error_lsb at most 0.48 LSB, at slow with 48 kOhm, and 0.10 LSB at tt
-with 60 kOhm).
+(loop_error_lsb at most 0.51 LSB, at slow with 48 kOhm, and 0.06 LSB at tt
+with 60 kOhm). Every search ends at code 40 or above (row search_code). At
+the fast corner full gain would need codes 20 to 30, so RANGE is set and the
+codes are 40 to 60, where half a step is at most 1.25%.
 
 The trimmed error is the largest distance of the six outputs from
 0.6 V/RBIAS. The bound adds half a step at the final code to the largest
@@ -121,7 +123,7 @@ The following figure shows the untrimmed and the trimmed errors of the table.
 
 .. figure:: trim_error.png
 
-   Output error before and after calibration, sign-off run of commit f4a113c,
+   Output error before and after calibration, sign-off run of commit 14466b1,
    benches untrimmed and powerup, schematic, extracted core.
 
 3.2 Mismatch
@@ -130,68 +132,85 @@ The following figure shows the untrimmed and the trimmed errors of the table.
 The following table gives the mismatch figures at each corner, each from 20
 fixed-seed samples (benches comp_trip and copy_ratio, schematic, extracted
 comparator core in comp_trip and extracted trim array, ref legs and bank
-mirror in copy_ratio, each with its fingers merged).
+mirror in copy_ratio, each with its fingers merged). The copy ratios are
+taken at each corner's calibrated codes in the range that its search sets,
+so RANGE is high at fast.
 
 ===========================================  =================  =================  =================  ===============
 Figure                                       tt                 slow               fast               Limit
 ===========================================  =================  =================  =================  ===============
-Comparator trip offset, mean -3 to +3 sigma  -4.78 to +3.59 mV  -4.43 to +3.45 mV  -4.88 to +3.43 mV  42 mV (stretch)
-Sink to copy ratio, mean -3 to +3 sigma      -2.32 to +1.80%    -2.29 to +2.47%    -2.27 to +1.34%    7% (stretch)
-Source to copy ratio, mean -3 to +3 sigma    -1.70 to +1.59%    -1.82 to +1.79%    -1.71 to +1.28%    7% (stretch)
-Comparator memory zone, worst sample         0.020 mV           0.029 mV           0.020 mV           0.1 mV
+Comparator trip offset, mean -3 to +3 sigma  -2.99 to +2.14 mV  -3.05 to +2.06 mV  -3.31 to +2.42 mV  42 mV (stretch)
+Sink to copy ratio, mean -3 to +3 sigma      -2.36 to +1.26%    -2.46 to +1.85%    -2.01 to +0.49%    7% (stretch)
+Source to copy ratio, mean -3 to +3 sigma    -1.27 to +1.09%    -1.35 to +1.23%    -1.32 to +0.94%    7% (stretch)
+Comparator memory zone, worst sample         0.020 mV           0.020 mV           0.020 mV           0.1 mV
 ===========================================  =================  =================  =================  ===============
 
 At the slow corner, where the codes are highest, the code needed at 48 kOhm
-spreads over the same 20 samples to a mean plus three sigma of 118.5, below
+spreads over the same 20 samples to a mean plus three sigma of 117.9, below
 the limit of 125 (bench copy_ratio, row top_code). The half-LSB sink on nominal
-devices is 0.548, 0.541 and 0.530 steps at tt, slow and fast (row half_lsb,
-0.4 to 0.6).
+devices is 0.548, 0.541 and 0.547 steps at tt, slow and fast (row half_lsb,
+0.4 to 0.6), the last with RANGE high.
 
-The NMOS sink and copy units of the bank mirror are 1.8 times the area of
-the first drawing at the same W/L (section 6.1), which lowered the sink ratio
-at three sigma from -3.24%, -3.45% and -2.98% to -2.83%, 2.99% and -2.67% at
-tt, slow and fast on Magic's netlists of the leaves (``signoff sim
-signoff/selbias.toml copy_ratio`` on commit 86b829d). The merged netlists
-draw one mismatch sample for each merged device, which has the spread of the
-mean of its fingers, so the same 20 seeds give other samples. Each figure is
-an estimate from 20 samples. On the schematic (``signoff sim
-signoff/selbias.toml comp_trip --schematic`` and ``copy_ratio --schematic``
-on commit f4a113c) the comparator reads 5.93, 5.57 and 6.40 mV at three sigma
-at tt, slow and fast, the sink ratio -2.42%, -2.45% and -2.27% and the source
-ratio 1.74%, 1.92% and -1.75%. The comparator's schematic reads about a
-quarter higher than its extracted core, as it did on Magic's netlist.
+The comparator's input pair and kick devices are four times the area of
+the first drawing, which lowered its three-sigma offset from 4.78, 4.43 and
+4.88 mV (commit f4a113c). The NMOS sink and copy units of the bank mirror
+are 1.8 times the area of the first drawing at the same W/L, and the PMOS
+units twice their area (section 6.1). The merged netlists draw one mismatch
+sample for each merged device, which has the spread of the mean of its
+fingers. Each figure is an estimate from 20 samples.
 
-The accuracy goal adds the comparator offset (as a share of the pin voltage)
+The accuracy goals add the comparator offset (as a share of the pin voltage)
 and the larger of the two ratio errors to the trimmed error and to the bound,
-taking each term at its worst corner.
+taking each term at its worst corner. The following table gives the sums of
+the sign-off run. The bound with mismatch is held at 7% and at the stretch
+limit of 5%, and both are met.
 
-The following table gives the two sums of the sign-off run, each against the
-7% accuracy goal. Both are met.
+=============  =====  ===================  =====  =====
+Sum            Base   Comparator, 3.31 mV  Ratio  Total
+=============  =====  ===================  =====  =====
+Trimmed error  1.49%  0.55%                2.46%  4.51%
+Bound          1.65%  0.55%                2.46%  4.67%
+=============  =====  ===================  =====  =====
 
-=============  =====  ===================  =====  =====
-Sum            Base   Comparator, 4.88 mV  Ratio  Total
-=============  =====  ===================  =====  =====
-Trimmed error  1.51%  0.81%                2.47%  4.79%
-Bound          2.86%  0.81%                2.47%  6.14%
-=============  =====  ===================  =====  =====
+The following table gives the terms of the bound at each corner on the
+merged extracted core (the sign-off run) and on the schematic (``signoff sim
+signoff/selbias.toml powerup``, ``copy_ratio`` and ``comp_trip`` with
+``--schematic`` at the three corners, on a copy of commit 359fc9c, whose
+circuit is that of commit 14466b1).
+
+======  ===========  =====  =================  ==========  ============  =====
+Corner  Netlist      Bound  Comparator         Sink ratio  Source ratio  Sum
+======  ===========  =====  =================  ==========  ============  =====
+tt      extracted    1.49%  2.99 mV, 0.50%     2.36%       1.27%         4.34%
+slow    extracted    0.83%  3.05 mV, 0.51%     2.46%       1.35%         3.80%
+fast    extracted    1.65%  3.31 mV, 0.55%     2.01%       1.32%         4.22%
+tt      schematic    1.49%  3.59 mV, 0.60%     1.96%       1.16%         4.05%
+slow    schematic    0.83%  3.25 mV, 0.54%     2.03%       1.28%         3.40%
+fast    schematic    1.66%  4.39 mV, 0.73%     1.71%       1.13%         4.10%
+======  ===========  =====  =================  ==========  ============  =====
+
+With the worst term of each column, the bound with mismatch reads 4.67% on
+the extracted core and 4.42% on the schematic. The comparator reads about a
+quarter higher on its schematic than extracted, as it did before, and the
+sink ratio about a fifth lower.
 
 3.3 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following table gives the outputs' dependence on temperature and supply
 at each corner (benches untrimmed, supply and knee of the sign-off run of
-commit f4a113c, schematic, extracted core in supply and extracted trim array,
+commit 14466b1, schematic, extracted core in supply and extracted trim array,
 ref legs and bank mirror in untrimmed and knee). The drifts are those of ISNK0 from
 -20 C to 85 C at the corner's supply.
 
 =============================================  ========  ========  ========  ======
 Figure                                         tt        slow      fast      Limit
 =============================================  ========  ========  ========  ======
-Untrimmed drift at code 54, of the 27 C value  82.4%     74.3%     89.0%     none
+Untrimmed drift at code 54, of the 27 C value  81.7%     74.0%     88.0%     none
 Trimmed drift after calibration                0.78 %/K  0.96 %/K  0.54 %/K  none
-Supply sensitivity, 1.08 V to 1.32 V           2.33 %/V  0.86 %/V  3.04 %/V  20 %/V
+Supply sensitivity, 1.08 V to 1.32 V           2.34 %/V  0.87 %/V  3.06 %/V  20 %/V
 Sink knee margin below 0.35 V, 48 kOhm         103 mV    143 mV    54 mV     0 V
-Source knee margin, 48 kOhm                    99 mV     121 mV    77 mV     0 V
+Source knee margin, 48 kOhm                    105 mV    126 mV    84 mV     0 V
 =============================================  ========  ========  ========  ======
 
 The trimmed drift is the change of ISNK0 from -20 C to 85 C with the code
@@ -207,7 +226,7 @@ The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
 
 .. figure:: supply.png
 
-   Output current against supply, sign-off run of commit f4a113c, bench supply,
+   Output current against supply, sign-off run of commit 14466b1, bench supply,
    schematic, extracted core.
 
 3.4 Supply current
@@ -215,14 +234,14 @@ The following figure shows ISNK0 and ISRC0 after calibration with VDDA held at
 
 The following table gives the analog supply current, without the currents of
 the six outputs (bench powerup after calibration, bench sleep, sign-off run of
-commit f4a113c, schematic, extracted core).
+commit 14466b1, schematic, extracted core).
 
 ===============  =======  =======  =======  ============================
 Condition        tt       slow     fast     Limit
 ===============  =======  =======  =======  ============================
 Active, 60 kOhm  51.5 uA  37.2 uA  88.6 uA  80 uA at tt and 1.2 V only
-Active, 48 kOhm  56.2 uA  41.9 uA  93.5 uA  none
-Asleep, 85 C     n/a      n/a      111 nA   200 nA at fast and 85 C only
+Active, 48 kOhm  56.2 uA  41.7 uA  93.5 uA  none
+Asleep, 85 C     n/a      n/a      115 nA   200 nA at fast and 85 C only
 ===============  =======  =======  =======  ============================
 
 The reference's branches carry the untrimmed reference current, which is 3.8
@@ -230,9 +249,11 @@ times larger at fast than at slow, so the active current grows from slow to
 fast. The specification bounds it at tt and 1.2 V only. The VBPC feed of
 the reference, four times wider for the wake, carries about 1.1 uA more, and
 the active current at tt rose from 50.0 uA to 51.1 uA, and to 51.5 uA with
-the larger bank units. With the output hold,
-the wake timer and the new start-up the current asleep rose from 101 nA to
-111 nA, against the limit of 200 nA and the goal of 100 nA.
+the larger bank units. The DAC steers all 127 units either into IMASTER or
+into its dump at every code, so RANGE high, where IMASTER carries twice the
+output current, leaves the active current at fast at 85 uA to 93 uA as
+before. The current asleep is
+115 nA, against the limit of 200 nA and the goal of 100 nA.
 
 3.5 Output current noise
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,26 +290,31 @@ two-flop synchroniser, the logic sets code 40 and waits eight cycles, decides
 the range, sets code 64 and waits two cycles, decides seven bits, one a cycle,
 and spends one verify cycle before READY rises, 21 cycles in all. The
 following table gives the timing figures of the sign-off run of commit
-f4a113c (schematic, extracted core where the bench holds the drawn leaves).
+14466b1 (schematic, extracted core where the bench holds the drawn leaves).
 
 ====================================================  ===============  ===============  ===============  =============
 Figure                                                tt               slow             fast             Limit
 ====================================================  ===============  ===============  ===============  =============
-Calibration, from the ramp crossing 1.08 V to READY   23.5 us          23.5 us          22.3 us          60 us
+Calibration, from the ramp crossing 1.08 V to READY   25.5 us          25.5 us          24.3 us          60 us
 Reference start-up to 2% of its final current         11.7 us          11.5 us          11.2 us          20 us
 RSTN release after the reference starts               5.99 to 6.31 us  6.17 to 7.12 us  3.25 to 4.11 us  3 to 10 us
 Reset length after a supply drop of 1 us to 100 us    8.63 us          9.40 us          4.70 us          at least 3 us
-Wake settling to 2% of the outputs, code held         4.77 us          5.38 us          5.59 us          10 us
-Wake overshoot, largest output over its final value   0.18%            3.36%            0.00%            10%
-Largest output before READY, of its final value       4.3%             1.7%             39.0%            110%
-DAC settling, code 64 to 32 and back                  261 ns           226 ns           203 ns           350 ns
-Pin residual 950 ns after a step                      0.131 step       0.115 step       0.043 step       0.2 step
+Wake settling to 2% of the outputs, code held         4.60 us          5.56 us          4.68 us          10 us
+Wake overshoot, largest output over its final value   0.20%            1.18%            0.00%            10%
+Largest output before READY, of its final value       8.0%             1.7%             34.2%            110%
+DAC settling, code 64 to 32 and back                  269 ns           245 ns           294 ns           350 ns
+DAC settling, drawn mirror, RANGE low                 290 ns           262 ns           308 ns           350 ns
+DAC settling, drawn mirror, RANGE high                222 ns           not set          267 ns           350 ns
+Pin residual 950 ns after a step                      0.172 step       0.161 step       0.062 step       0.2 step
 ====================================================  ===============  ===============  ===============  =============
 
-The DAC figures come from ``signoff run signoff/trim_array.toml`` on commit
-f4a113c, with the extracted array and the other blocks as schematics. The
-larger NMOS units of the bank add about 40 ns to the settling at tt (Design
-failures, note 35). The supply ramp rises from
+The DAC figures come from ``signoff run signoff/trim_array.toml`` and
+``signoff run signoff/bank_mirror.toml`` on commit 14466b1, with the
+extracted array or mirror and the other blocks as schematics. With RANGE
+high the mirror is judged at tt and fast only, because the slow corner's
+search never sets RANGE (full-gain codes 75 to 116), and its bench steps there
+would give outputs of 1.7 uA to 3.4 uA, whose cascode biases settle in about
+400 ns. The supply ramp rises from
 0 V to the corner's supply in 10 us. The start-up bench loads the reference
 with the DAC at code 64 and the bank, and its legs are extracted. The
 start-up injection, the change of the reference current caused by the
@@ -298,18 +324,33 @@ largest open-loop gain of the reference's positive feedback loop is 0.48
 
 The start-up pulls VBP with about 2 uA, below the reference current, so
 READY comes about 4 us later than with the first start-up, which pulled VBP
-far below its operating point. The start-up figures now include the DAC's
-gates on VBP, which the first start-up bench estimated at 1.5 pF.
-The largest output before READY is a glitch of a few nanoseconds at a clock
-edge of the search, 3.2 uA at fast with 72 kOhm, and every output is
-otherwise off. After a wake the outputs stay off until the wake timer
-releases them, 3 us to 4 us after SLEEP falls, and then rise to their values
-from below (section 5.2).
+far below its operating point, and the range decision adds two cycles.
+The largest output before READY is a spike of about a nanosecond at an edge
+of the search. The range unit's gate switch is weak, so the unit's gate
+charge does not kick the held outputs when RANGE is set, which gave a spike
+of 189% of the final output at fast with a 4 um switch. After a wake the
+outputs stay off until the wake timer releases them, 3 us to 5 us after
+SLEEP falls, and then rise to their values from below (section 5.2).
 
-At the crossed corner that is fast and hot at 1.08 V (Crossed corners,
-section 3) RSTN releases 2.77 us after the reference starts (``signoff run
-signoff/crossings.toml`` on commit f4a113c), below the 3 us limit (section
-7.4).
+The crossings configuration (``signoff run signoff/crossings.toml`` on
+commit 14466b1) repeats the DAC settling in both ranges, the pin residual,
+the wake and the POR at the four crossed corners. The following table gives
+its figures. RANGE high is judged at the two hot crossings, whose searches
+set it.
+
+====================================================  ==============  ============  ============  =============  ========
+Figure                                                slow_cold_high  fast_hot_low  slow_bcs_hot  fast_wcs_cold  Limit
+====================================================  ==============  ============  ============  =============  ========
+DAC settling, RANGE low                               291 ns          295 ns        257 ns        328 ns         350 ns
+DAC settling, RANGE high                              not set         260 ns        232 ns        not set        350 ns
+Pin residual 950 ns after a step                      0.180 step      0.001 step    0.052 step    0.1997 step    0.2 step
+Wake settling to 2% of the outputs, code held         5.62 us         5.72 us       5.49 us       5.43 us        10 us
+Wake overshoot, largest output over its final value   2.23%           0.00%         0.00%         1.60%          10%
+RSTN release after the reference starts, us           8.06 to 8.93    2.77 to 3.39  2.93 to 3.67  9.03 to 9.58   3 to 10
+====================================================  ==============  ============  ============  =============  ========
+
+RSTN releases 2.77 us after the reference starts at fast_hot_low, below the
+3 us limit, which is recorded as out of reach (section 7.4).
 
 5 Operation
 -----------
@@ -361,7 +402,7 @@ code 53, after which READY rises and CALEN removes the calibration copy.
 
 .. figure:: calibration.png
 
-   Power-up calibration, sign-off run of commit f4a113c, bench powerup at tt and
+   Power-up calibration, sign-off run of commit 14466b1, bench powerup at tt and
    60 kOhm, schematic, extracted core.
 
 5.2 Sleep and wake
@@ -390,8 +431,18 @@ corner with 60 kOhm, with the code held from the calibration before sleep.
 
 .. figure:: wake.png
 
-   Wake from sleep, sign-off run of commit f4a113c, bench wake at tt, schematic,
+   Wake from sleep, sign-off run of commit 14466b1, bench wake at tt, schematic,
    extracted core. The dotted lines lie 2% above and below 10 uA.
+
+The following figure shows the same wake at the crossed corner with the
+largest overshoot, slow_cold_high (ss, -20 C, 1.32 V, wcs passives), where
+the outputs peak 2.23% over their final value.
+
+.. figure:: wake_crossing.png
+
+   Wake from sleep at the worst crossed corner, sign-off run of commit 14466b1
+   of the crossings configuration, bench wake at slow_cold_high, schematic,
+   extracted core.
 
 5.3 Loop model
 ~~~~~~~~~~~~~~
@@ -410,29 +461,33 @@ an XSPICE d_dff clocked by CMPCLK between the model's output and the logic,
 because a continuous threshold would flip CMP within a clock period whenever
 the pin crosses it, and the search would oscillate.
 
-The bench model of the sign-off run of commit f4a113c takes the model's
+The bench model of the sign-off run of commit 14466b1 takes the model's
 parameters at each corner from simulations of the blocks (schematic, extracted
-core) in the same run. I0, the copy ratio and the half-LSB current come from
-the reference, DAC and bank at code 64, and the offset from a bisection of the
-comparator's trip point. It then runs the model with the logic at 48, 60 and
-72 kOhm and the whole transistor circuit at the same values.
+core) in the same run. I0, the copy ratios and the half-LSB currents in both
+ranges come from the reference, DAC and bank at code 64, and the offset from
+a bisection of the comparator's trip point. It then runs the model with the
+logic at 48, 60 and 72 kOhm and the whole transistor circuit at the same
+values. Near the range boundary either range is valid, so the codes are
+compared as full-gain codes, code / (1 + RANGE), in steps of the
+transistors' range.
 
-======  ========  =====  ========  =========  ===========  ================  ==========
-Corner  I0        Ratio  ihalf     Offset     Model codes  Transistor codes  Difference
-======  ========  =====  ========  =========  ===========  ================  ==========
-tt      11.84 uA  1.026  105.2 nA  -0.015 mV  66, 53, 44   66, 53, 44        0
-slow    6.737 uA  1.058  59.7 nA   +0.049 mV  112, 90, 75  113, 90, 75       1
-fast    25.81 uA  1.051  221.5 nA  -0.044 mV  30, 24, 20   30, 24, 20        0
-======  ========  =====  ========  =========  ===========  ================  ==========
+======  ========  =====  ======  ========  ========  =========  ===============  ================  ==========
+Corner  I0        Ratio  Ratio2  ihalf     ihalf2    Offset     Model codes      Transistor codes  Difference
+======  ========  =====  ======  ========  ========  =========  ===============  ================  ==========
+tt      11.84 uA  1.025  0.506   105.1 nA  54.5 nA   -0.083 mV  66, 53, 44       66, 53, 44        0
+slow    6.737 uA  1.058  0.538   59.7 nA   30.8 nA   -0.200 mV  112, 90, 75      112, 90, 75       0
+fast    25.81 uA  1.044  0.516   219.2 nA  114.3 nA  -0.044 mV  60, 48, 40 (R)   60, 48, 40 (R)    0
+======  ========  =====  ======  ========  ========  =========  ===============  ================  ==========
 
-The codes are given for 48, 60 and 72 kOhm in turn. The model agrees with the
-transistors to within 1 LSB (row model_code, at most 1 LSB). At slow with
-48 kOhm it ends one code low (112 against 113). On the earlier bank the same
-miss came from the DAC and the copy carrying about 0.5% less at the top of
-the range than the model's linear I0 x code / 64 (Design review, DR-24),
-which was not measured again here. The copy ratio grew with the larger bank
-units, whose input unit has its W/L set in simulation (Design failures, note
-34).
+The codes are given for 48, 60 and 72 kOhm in turn, and (R) marks RANGE
+high, which the model and the transistors set at the same corner and RBIAS.
+The model agrees with the transistors at every corner and RBIAS (row
+model_code, at most 1 LSB). On the earlier bank it ended one code low at
+slow with 48 kOhm, from the DAC and the copy carrying about 0.5% less at the
+top of the range than the model's linear I0 x code / 64 (Design review,
+DR-24). The copy ratio with RANGE high, ratio2, lies within 2% of half the
+full-gain ratio. The switched unit's gain error is common to the outputs and
+the calibration copy, so the calibration removes it.
 
 6 Layout
 --------
@@ -449,8 +504,8 @@ Leaf              Size                 Matching
 ================  ===================  =================================================================
 trim_array        113.3 um x 82.0 um   127 units and the half-LSB pair, every bit symmetric about the centre, 96 dummies
 ref_legs          89.0 um x 83.2 um    M1 and M2 interleaved 1 to 4 about a common centre, the two PMOS legs ABBA, dummies at every edge
-bank_mirror       210.9 um x 83.4 um   six NMOS units and four PMOS units, each set point-symmetric about its centre, dummies at every edge
-comparator_core   23.8 um x 20.7 um    input pair and kick devices as a cross-coupled quad, latch and resets mirrored about the pair's axis
+bank_mirror       226.4 um x 88.7 um   seven NMOS units and four PMOS units, each set point-symmetric about its centre, dummies at every edge
+comparator_core   34.6 um x 24.7 um    input pair and kick devices as a cross-coupled quad, latch and resets mirrored about the pair's axis
 ================  ===================  =================================================================
 
 Each leaf has an ntap ring round its N-well and a ptap ring tied to VSS, and
@@ -461,7 +516,7 @@ gate out on its own port, so the switches and holds around it are drawn
 apart from the matched devices.
 
 The following table gives the sign-off of the drawn leaves (``signoff run``
-on each leaf's configuration, commit f4a113c). The last two
+on each leaf's configuration, commit 14466b1). The last two
 columns give the leaf's own row on its extracted netlist and on its
 schematic, in the same bench with the blocks around it as schematics, at tt,
 slow and fast.
@@ -469,22 +524,29 @@ slow and fast.
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 Leaf              Area       DRC   LVS                  Wiring    Row                                         Extracted                           Schematic
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
-trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                260.7, 225.7, 202.5 ns              260.7, 225.7, 202.5 ns
-ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.62, 11.49, 11.07 us              11.64, 11.50, 11.10 us
-bank_mirror       17650 um2  0     20 devices, 31 pts   1098 fF   mirror_settle, at most 350 ns               274.0, 237.2, 216.4 ns              260.7, 225.7, 202.5 ns
-comparator_core   493 um2    0     13 devices, 7 ports  37 fF     core_trip, within 0.5 mV                    -0.015, +0.063, -0.034 mV           -0.044, +0.024, -0.024 mV
+trim_array        9287 um2   0     225 devices, 11 pts  566 fF    array_settle, at most 350 ns                269.3, 244.7, 293.9 ns              269.3, 244.7, 293.9 ns
+ref_legs          7401 um2   0     9 devices, 8 ports   425 fF    legs_startup, at most 20 us                 11.63, 11.52, 11.08 us              11.66, 11.53, 11.11 us
+bank_mirror       20142 um2  0     22 devices, 32 pts   1344 fF   mirror_settle, at most 350 ns               290.3, 262.3, 307.9 ns              269.3, 244.7, 293.9 ns
+bank_mirror                                                       mirror_settle_range, at tt and fast         221.5 ns at tt, 267.3 ns at fast    267.6 ns at tt, 256.7 ns at fast
+comparator_core   855 um2    0     13 devices, 7 ports  62 fF     core_trip, within 0.5 mV                    -0.078, -0.205, -0.034 mV           -0.005, -0.166, +0.063 mV
 ================  =========  ====  ===================  ========  ==========================================  ==================================  ==================================
 
 LVS counts devices after parallel fingers are merged and shorted dummies
 dropped. Wiring is the extracted capacitance, with no resistance. The leaf
 configurations simulate Magic's netlist with every finger and dummy, and
 selbias and crossings simulate it with exactly parallel fingers merged
-(``make merged``). The extracted mirror settles 11 ns to 14 ns slower than
-its schematic, from the wiring on its NMOS gate lines. The
-extracted array moves the DAC's settling by less than 0.1 ns, because its
-drains feed the low-impedance cascode sources of the switches. The
-comparator's drawn core trips within 0.07 mV of VREF on nominal devices,
-against the 0.5 mV of its row.
+(``make merged``). With RANGE low the extracted mirror settles 14 ns to 21 ns slower
+than its schematic, from the wiring on its NMOS gate lines. With RANGE high
+the calibration copy rings about its final value, so the time to 0.1 step
+moves either way with small changes (46 ns faster at tt and 11 ns slower at
+fast). The extracted array moves the DAC's settling by less than 0.1 ns,
+because its drains feed the low-impedance cascode sources of the switches. The comparator's drawn core trips within 0.21 mV
+of VREF on nominal devices, against the 0.5 mV of its row, and its
+schematic figures come from ``signoff sim signoff/comparator_core.toml
+comp_trip --schematic`` on commit 4a4d71a, whose comparator is that of
+14466b1. layout/kit.py holds the PDK's layers, contact rules and drawing
+primitives that the four scripts share, while each leaf's placement and
+matching stay in its own script.
 
 The following figures show the drawn leaves, made by layout/plot_layout.py
 from the GDS that ``make layout`` writes.
@@ -501,8 +563,8 @@ from the GDS that ``make layout`` writes.
 .. figure:: bank_mirror.png
 
    Bank mirror, drawn layout. The PMOS units and cascodes are at the top in
-   their well, the NMOS units in two rows below with the input unit's two
-   fingers in the middle, and the cascodes at the right.
+   their well, the NMOS units in two rows below with the fingers of the input
+   and range units in the middle, and the cascodes at the right.
 
 .. figure:: comparator_core.png
 
@@ -525,36 +587,34 @@ wire loads are estimates in the schematics.
 ~~~~~~~~~~~~
 
 The figures of this datasheet come from ``signoff run`` on each
-configuration in signoff/ on commit f4a113c, each run on its own outside CI.
-One run of ``.ci/run`` on a fresh clone of commit dc35f5b, which differs from
-it only in the documents, the tests' shared loader and the pending list, ran
-pytest (247 tests) and then the same configurations through ``make test``,
-and gave every figure of the selbias run exactly as before. The following
-table gives the verdicts of that CI run.
+configuration in signoff/ on commit 14466b1, each run on its own outside CI,
+except the comparator core's run, which was made on commit 4a4d71a with the
+same comparator. The following table gives their verdicts.
 
-===============  ============  ==========================================================
+===============  ============  ==============================================================================
 Run              Verdict       Items
-===============  ============  ==========================================================
-selbias          SIGNOFF PASS  lock 2 of 2, spec 31 of 31, goals 2 of 2, faults 4 of 4
-crossings        SIGNOFF OPEN  spec 4 of 5, por_delay open and out of reach
+===============  ============  ==============================================================================
+selbias          SIGNOFF OPEN  lock 2 of 2, spec 32 of 32, goals 4 of 5 (wake_settle_worst_us open), faults 6 of 6
+crossings        SIGNOFF OPEN  spec 7 of 8 (por_delay open and out of reach), goals 1 of 2 (wake settling open)
 trim_array       SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1
 ref_legs         SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2
 bank_mirror      SIGNOFF PASS  lock, DRC, LVS, extraction, spec 3 of 3
 comparator_core  SIGNOFF PASS  lock, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1
-===============  ============  ==========================================================
+===============  ============  ==============================================================================
 
 selbias runs every bench at tt, slow and fast, the mismatch benches with 20
 fixed-seed samples a corner, and the logic, flow and rule commands once, with
 the four drawn leaves extracted and merged and the other blocks as schematics
-with junction areas and estimated wire loads. Every row and both goals of the
-selbias run are met. Each drawn leaf's own run checks DRC, LVS and its rows
-on Magic's extracted netlist, and the crossings run repeats the block benches
-at the crossed corners.
+with junction areas and estimated wire loads. Every row of the selbias run
+is met, and the goals are met except the 3 us wake settling, which is open
+after three recorded attempts (section 7.4). Each drawn leaf's own run checks
+DRC, LVS and its rows on Magic's extracted netlist, and the crossings run
+repeats the block benches and the wake at the crossed corners.
 
 7.2 Logic
 ~~~~~~~~~
 
-The following table gives the logic's figures (sign-off run of commit f4a113c).
+The following table gives the logic's figures (sign-off run of commit 14466b1).
 The testbenches simulate logic/sar.sv in Icarus Verilog around a behavioural
 model of the loop with the equations of section 5.3.
 
@@ -562,11 +622,11 @@ model of the loop with the equations of section 5.3.
 Figure                                                 Result           Limit
 =====================================================  ===============  =====
 sar_bench, failures (row logic_failures)               0                0
-sar_bench, checks (row logic_checks)                   42851            none
-sar_reset, unknown or floating output bits, 352 cases  0                0
+sar_bench, checks (row logic_checks)                   82027            none
+sar_reset, unknown or floating output bits, 384 cases  0                0
 Routed SAR, routing, DRC and antenna violations        0                0
-Routed SAR, setup slack at slow and fast               8.99, 9.60 ns    0
-Routed SAR, hold slack at slow and fast                0.321, 0.104 ns  0
+Routed SAR, setup slack at slow and fast               8.96, 9.59 ns    0
+Routed SAR, hold slack at slow and fast                0.319, 0.103 ns  0
 Routed SAR, LU.b violations of the rule script         0                0
 Routed SAR, wide-metal spacing violations              0                0
 =====================================================  ===============  =====
@@ -576,6 +636,13 @@ decisions of every bit, searches beyond both ends of the range, 43 searches
 with the pin on the trip point, 48 with the half step, copy ratio and offset
 spread, sleep requested at every clock edge and wake with the code held, and
 reset asserted at every edge with the clock high and low and asleep and awake.
+Its loop model halves the gain and the half-LSB current while RANGE is high.
+It decides the range with full-gain targets just below and above code 40, on
+the boundary with the comparator undecided (where either range must end
+within half a step, with codes compared as code / (1 + RANGE)), and with
+sleep and reset in the range cycles, and it checks that RANGE is held
+through sleep, that no search ends below code 40 where the target allows,
+and that neither the code nor RANGE changes while READY is high.
 Its loop model decides on the rising edge of CMPCLK and holds its output, and
 the bench checks that CMP changes only then. The flow runs the kit's
 OpenROAD flow at the slow and fast corners with a 5% derate on both and the
@@ -595,17 +662,20 @@ ties in the routed SAR.
 
 Each planted fault is a patch that signoff applies to a copy of the project,
 after which the named row must fail. The following table gives the results of
-the runs of commit f4a113c.
+the runs of commit 14466b1 (the comparator core's of commit 4a4d71a, and the
+count of range_sense from its own run).
 
 =====================  ===================================================  ==============  ==========================================
 Fault                  Change                                               Row             Result
 =====================  ===================================================  ==============  ==========================================
-startup_enable         second start-up switch XMS3E gated by PD             ref_started     caught, 0.00005 uA at slow
-startup_release        start-up pull-down XMS2 with its gate on VBN         startup_off     caught, 27% to 69%
-half_lsb_width         half-LSB mirror drawn at twice its width             half_lsb        caught, 1.06 to 1.29 steps
-sleep_before_ready     sleep honoured before READY                          logic_failures  caught, 2106 failures
+startup_enable         second start-up switch XMS3E gated by PD             ref_started     caught
+startup_release        start-up pull-down XMS2 with its gate on VBN         startup_off     caught
+half_lsb_width         half-LSB mirror drawn at twice its width             half_lsb        caught
+half_lsb_range         second half-LSB diode left out of the range switch   half_lsb        caught, with RANGE high at fast
+sleep_before_ready     sleep honoured before READY                          logic_failures  caught
+range_sense            RANGE decided on the wrong sense of the comparator   logic_failures  caught, 13918 failures
 layout_bit5_on_bit4    one bit 5 unit strapped to bit 4 in the trim array   LVS             caught
-comparator_latch_wire  OUTP riser run 2.5 um beside the CLK line            core_trip       caught, 5.48 to 6.87 mV
+comparator_latch_wire  OUTP riser run 2.5 um beside the CLK line            core_trip       caught, 3.42 to 4.19 mV
 =====================  ===================================================  ==============  ==========================================
 
 The last two run in the configurations of their drawn leaves.
@@ -623,12 +693,15 @@ The following items are open.
   The reference current spreads 3.9 times over the crossed corners, and a POR
   that needs no clock needs its timing capacitor to VSS. The calibration is
   not affected.
-* The bound with mismatch meets the 7% goal at 6.14%, with half a step at
-  code 20 (2.44%) as its largest term. The coarse range, which keeps every
-  search at code 40 or above, is not built yet.
-* The wake settling meets its 10 us row at 4.77 us to 5.59 us, but not the
-  3 us goal, and the current asleep meets its 200 nA row at 111 nA, but not
-  the 100 nA goal.
+* The wake settling meets its 10 us row at 4.60 us to 5.56 us at the three
+  corners and 5.43 us to 5.72 us at the crossed corners, but not the 3 us
+  goal. Three attempts are recorded as Wake settling, attempts 1 to 3. The
+  best reached 5.42 us at its worst crossing but moved the POR's release
+  past 10 us at fast_wcs_cold, so none was kept. The start-up lets go late
+  when cold and early when hot, and the reference then recovers with a time
+  constant near 1 us.
+* The current asleep meets its 200 nA row at 115 nA, but not the 100 nA
+  goal, and the parked DAC units are not built yet.
 * The new search on wake, the output enables and the PTAT output are not
   built yet.
 * The switches, holds, start-up, bias diodes, POR, comparator logic and
