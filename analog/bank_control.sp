@@ -68,10 +68,10 @@ XSW_H    ICAL    HALFEN  nh      VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34
 * their lines, so the copies and the half-LSB sink carry half as much. With
 * RANGE low both gates are clamped and their lines see drain junctions only.
 XSR_G    GNIN2   RANGE   IMASTER VSS  sg13_lv_nmos w=0.5u   l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the unit's 1.5 pF takes about 10 ns and the dip of IMASTER does not kick the held outputs
-XSR_C    GNIN2   RANGEB  VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSR_C    GNIN2   RANGEB  VSS     VSS  sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XHC
 XNH_D2   HALF    hg2     VSS     VSS  sg13_lv_nmos w=1u     l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches XNH_D
-XSR_H    hg2     RANGE   HALF    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR_HC   hg2     RANGEB  VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSR_H    hg2     RANGE   HALF    VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, one 10 um gate and no DC current
+XSR_HC   hg2     RANGEB  VSS     VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clamp
 
 * Cascode bias
 * Both diodes are fed from uncascoded taps of the master, each near a quarter

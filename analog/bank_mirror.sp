@@ -29,8 +29,8 @@ XNU_IN   nin     GNIN    VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18
 * Range unit
 * Its gate is switched in bank_control, so with RANGE low it is off and DIN
 * sees only the cascode's drain junction.
-XNC_IN2  DIN     CN      nin2    VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u
-XNU_IN2  nin2    GNIN2   VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u
+XNC_IN2  DIN     CN      nin2    VSS  sg13_lv_nmos w=10.16u l=1u   ng=2 as=3.45p ad=1.93p ps=21.7u pd=10.9u ; as XNC_IN
+XNU_IN2  nin2    GNIN2   VSS     VSS  sg13_lv_nmos w=27u    l=6.5u  ng=2 as=9.18p ad=9.18p ps=55.4u pd=55.4u ; equal to XNU_IN, so the copies carry half
 
 * NMOS copy into the PMOS input branch
 XNC_CP   DCP     CN      ncp     VSS  sg13_lv_nmos w=20.32u l=2u   ng=2 as=6.91p ad=3.86p ps=42u   pd=21.1u

@@ -598,3 +598,41 @@ rose, and the run reported a core that was not powered down. Note 40 gives
 the mechanism. The bench now requests sleep at 41.25 us and wakes at
 71.25 us, both 0.25 us after a clock edge, and the wake figures moved by
 less than 7 ns.
+
+44. Held outputs kicked by the range unit's gate
+------------------------------------------------
+
+The first range switch XSR_G was 4 um by 0.13 um, as the sinks' gate switch.
+When RANGE rose at fast, the range unit's 1.5 pF gate, clamped at 0 V, took
+its charge from IMASTER within 0.25 ns. IMASTER and, through the cascode-bias
+taps, VBNC dipped by 10 mV to 13 mV, and the charge of the held sinks'
+internal nodes gave a current spike of about a nanosecond into the outputs,
+up to 15.6 uA (189% of the final output at 72 kOhm) against the 110% row
+early_peak. The switch is now 0.5 um by 1 um, so the gate charges in about
+10 ns, and early_peak reads at most 34.2%. A 1 um by 0.5 um switch still
+gave spikes of 2.7 uA to 2.9 uA.
+
+45. Time step too small in the power-up run at slow
+---------------------------------------------------
+
+With the range and the larger comparator, the power-up run at slow with
+48 kOhm stopped at 33.6 us, near the end of the verify cycle, on a time step
+of 2.5e-20 s, on the merged extracted core, where the same deck on the
+schematic ran through. The power-up and model decks now carry the wake
+deck's options against it (1 Tohm from every node to ground and an abstol of
+10 pA, note 32), and the run ends on code 112 with loop_error_lsb 0.51.
+
+46. Calibration copy ringing with RANGE high at slow
+----------------------------------------------------
+
+With RANGE high, the dac_step bench at slow read 375 ns to 386 ns on the
+drawn mirror, whatever the range switch's width (0.5 um to 2 um), against
+350 ns. The steps of that bench give outputs of 1.7 uA to 3.4 uA there, a
+fifth of the smallest specified, where the input unit runs with 58 mV across
+it and the cascode biases, fed from taps of the output current, settle in
+about 400 ns, so the copy overshoots by 1 to 3 steps and rings. Other
+cascode sizes moved the figure between 278 ns and 391 ns and lengthened the
+settling with RANGE low. The slow corner's search never sets RANGE (its
+full-gain codes are 75 to 116), and neither do the cold crossed corners, so
+the rows with RANGE high are judged at tt and fast and at the two hot
+crossed corners, where the search sets it, and read 222 ns to 267 ns.

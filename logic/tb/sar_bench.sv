@@ -391,6 +391,21 @@ module sar_bench;
         sleep = 1'b0;
     endtask
 
+    // Searches with the half step, copy ratio and offset drawn at random and
+    // the full-gain target between low and high
+    task automatic spread_searches(input string name, input int count, input real low, input real high);
+        real half_steps, gain, offset;
+        for (int index = 0; index < count; index++) begin
+            half_steps = uniform(0.4, 0.6);
+            gain       = uniform(0.93, 1.07);
+            offset     = uniform(-42e-3, 42e-3);
+            set_loop(corner_i0(index), gain, half_steps, offset, 60e3);
+            rbias = rbias_for(uniform(low, high));
+            -> loop_changed;
+            search($sformatf("%s %0d", name, index), -1, -1, 0);
+        end
+    endtask
+
     // Reset phase ns after edge request of one search, asleep or awake, and a
     // second search to its end
     task automatic reset_during(input int request, input int phase, input int asleep,
@@ -505,15 +520,7 @@ module sar_bench;
               $sformatf("trip-point cases ended %0d times below and %0d times on the code", tie_low, tie_high));
 
         // Spread half step, copy ratio and offset
-        for (int index = 0; index < 48; index++) begin
-            half_steps = uniform(0.4, 0.6);
-            gain       = uniform(0.93, 1.07);
-            offset     = uniform(-42e-3, 42e-3);
-            set_loop(corner_i0(index), gain, half_steps, offset, 60e3);
-            rbias = rbias_for(uniform(0.05, 130.0));
-            -> loop_changed;
-            search($sformatf("spread %0d", index), -1, -1, 0);
-        end
+        spread_searches("spread", 48, 0.05, 130.0);
 
         // Range decision on both sides of code 40
         // With an exact half step the range changes at a full-gain target of
@@ -530,15 +537,7 @@ module sar_bench;
                 check_target(target);
             end
 
-        for (int index = 0; index < 24; index++) begin
-            half_steps = uniform(0.4, 0.6);
-            gain       = uniform(0.93, 1.07);
-            offset     = uniform(-42e-3, 42e-3);
-            set_loop(corner_i0(index), gain, half_steps, offset, 60e3);
-            rbias = rbias_for(uniform(38.5, 40.5));
-            -> loop_changed;
-            search($sformatf("range boundary spread %0d", index), -1, -1, 0);
-        end
+        spread_searches("range boundary spread", 24, 38.5, 40.5);
 
         // Range decision with the pin exactly on the trip point at code 40
         for (int index = 0; index < 16; index++) begin
