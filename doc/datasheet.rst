@@ -15,11 +15,12 @@ into the master current, where code 64 gives unity and codes 32 to 127 span
 0.5 to 2 times. A wide-swing cascode mirror bank, whose cascodes are biased
 from its own diodes, copies the master into four NMOS sinks, two PMOS sources
 and one calibration copy. A range bit RANGE halves the gain from the master
-to every copy, so that no calibration ends below code 40. After every power-on a SAR search in SystemVerilog
-trims the DAC until the calibration copy develops VREF (0.6 V) across the
-external resistor RBIAS, so every output lands on 0.6 V/RBIAS (10 uA at
-60 kOhm). The code is held through sleep, and the analog core wakes in
-microseconds without a new calibration. Every output is held off while READY
+to every copy, so that on nominal devices no calibration ends below code 40.
+After every power-on a SAR search in SystemVerilog trims the DAC until the
+calibration copy develops VREF (0.6 V) across the external resistor RBIAS,
+so every output lands on 0.6 V/RBIAS (10 uA at 60 kOhm). The code is held
+through sleep, and the analog core wakes in microseconds without a new
+calibration. Every output is held off while READY
 is low and, after a wake, until the restarted bias has settled, so a load sees
 neither the reset code, nor the trial codes of the search, nor the bias
 restart.
@@ -110,9 +111,12 @@ The untrimmed column is the output at code 54 against the same target, so the
 trim reduces a spread of -51.8% to +168.3% to within -1.49% to +0.11%. The
 search ends within 1 LSB of the pin's trip point at every corner and RBIAS
 (loop_error_lsb at most 0.51 LSB, at slow with 48 kOhm, and 0.06 LSB at tt
-with 60 kOhm). Every search ends at code 40 or above (row search_code). At
-the fast corner full gain would need codes 20 to 30, so RANGE is set and the
-codes are 40 to 60, where half a step is at most 1.25%.
+with 60 kOhm). On nominal devices every search ends at code 40 or above (row
+search_code). At the fast corner full gain would need codes 20 to 30, so
+RANGE is set and the nominal codes are 40 to 60, where half a step is at most
+1.25%. The fast corner with 72 kOhm ends on code 40, so with device mismatch
+a search there can end below it, where half a step is a little larger (1.28%
+at code 39).
 
 The trimmed error is the largest distance of the six outputs from
 0.6 V/RBIAS. The bound adds half a step at the final code to the largest
@@ -253,7 +257,9 @@ the larger bank units. The DAC steers all 127 units either into IMASTER or
 into its dump at every code, so RANGE high, where IMASTER carries twice the
 output current, leaves the active current at fast at 85 uA to 93 uA as
 before. The current asleep is
-115 nA, against the limit of 200 nA and the goal of 100 nA.
+115 nA, against the limit of 200 nA and the goal of 100 nA. Asleep, each NMOS
+sink still carries the off-state leakage of its devices from its load, which
+this figure leaves out and which rises steeply with temperature.
 
 3.5 Output current noise
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,8 +382,9 @@ first, joins IMASTER through a gate switch, so every copy, the calibration
 copy included, carries half the DAC current. With RANGE low its gate is
 clamped to VSS and IMASTER sees only its cascode's drain junction. Near the
 boundary either range is valid, because a full-gain code of 40 is a
-half-gain code of 80. Final codes lie in 40 to 127 with RANGE low and in 40
-to about 82 with RANGE high. RANGE is held through sleep with the code.
+half-gain code of 80. On nominal devices final codes lie in 40 to 127 with
+RANGE low and in 40 to about 82 with RANGE high (section 3.1). RANGE is held
+through sleep with the code.
 
 The calibration copy carries a half-LSB sink while HALFEN is high, so the
 search ends on the code nearest to the target rather than the one below it.

@@ -369,11 +369,11 @@ built yet.
        at fast with 72 kOhm (code 20), a comparator three sigma of 4.74 mV
        and a sink ratio three sigma of 3.45% at slow.
      - serious
-     - The coarse range keeps every power-on search at code 40 or above
-       (DR-36, DR-38). The NMOS sink and copy units are 1.8 times their
-       area at the same W/L (notes 34 and 35), the PMOS units twice their
-       area (note 39), and the comparator's pair and kick devices four
-       times (note 41).
+     - The coarse range keeps every power-on search on nominal devices at
+       code 40 or above (DR-36, DR-38). The NMOS sink and copy units are
+       1.8 times their area at the same W/L (notes 34 and 35), the PMOS
+       units twice their area (note 39), and the comparator's pair and
+       kick devices four times (note 41).
      - row ``search_code``, bench ``copy_ratio`` with 20 samples at every
        corner in the range that its search takes, rows ``copy_ratio_sink``
        and ``copy_ratio_source``, goals ``bound_with_mismatch_pct`` and

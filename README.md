@@ -25,7 +25,7 @@ The following table gives the figures of `signoff run signoff/selbias.toml` on c
 | Calibration distance (loop_error_lsb) | at most 1 LSB | 0.51 LSB | slow, 48 kOhm | schematic, merged extracted core |
 | Trimmed output error, nominal devices (error_pct) | at most 7% | 1.49% | fast, 72 kOhm | schematic, merged extracted core |
 | Half a step plus copy error (bound_pct, own row) | at most 7% | 1.65% | fast, 72 kOhm | schematic, merged extracted core |
-| Final code of the power-on search (search_code, own row) | at least 40 | 40 | fast, 72 kOhm, RANGE high | schematic, merged extracted core |
+| Final code of the power-on search, nominal devices (search_code, own row) | at least 40 | 40 | fast, 72 kOhm, RANGE high | schematic, merged extracted core |
 | Largest output before READY, of its final value (early_peak, own row) | at most 110% | 34.2% | fast, 72 kOhm | schematic, merged extracted core |
 | Comparator trip point, three sigma | within 42 mV (stretch) | -2.99, -3.05 and -3.31 mV | tt, slow, fast | schematic, merged extracted comparator core |
 | Comparator memory zone (own row) | at most 0.1 mV | 0.020 mV | slow | schematic, merged extracted comparator core |
@@ -80,7 +80,7 @@ The drawn leaves pass the kit's KLayout DRC with zero errors and match their sch
 
 The bank mirror holds a second NMOS input unit with its cascode in the same common centroid as the first, for the coarse range, and PMOS units of twice their former area (43.52 um by 4 um). The comparator core's pair (24 um by 4 um) and kick devices are four times their former area. The helpers that the leaf scripts share (the PDK's layers, contact rules and drawing primitives) are in layout/kit.py, and every leaf's GDS came out identical when they moved there.
 
-A coarse range bit keeps every power-on search at code 40 or above. The settle cycles after reset run at code 40 with RANGE low, and the comparison on the last of them sets RANGE when the pin is above VREF, so that a second NMOS input unit joins IMASTER and every copy carries half the DAC current. The search then runs from code 64 as before, and RANGE is held through sleep with the code. The following table gives I0, the full-gain code that each corner and RBIAS needs (untrimmed bench), and the final code and RANGE of the power-up calibration, from the same run.
+A coarse range bit keeps every power-on search on nominal devices at code 40 or above. The settle cycles after reset run at code 40 with RANGE low, and the comparison on the last of them sets RANGE when the pin is above VREF, so that a second NMOS input unit joins IMASTER and every copy carries half the DAC current. The search then runs from code 64 as before, and RANGE is held through sleep with the code. The following table gives I0, the full-gain code that each corner and RBIAS needs (untrimmed bench), and the final code and RANGE of the power-up calibration, from the same run.
 
 | Corner | I0 at code 64 | 48 kOhm | 60 kOhm | 72 kOhm |
 |---|---|---|---|---|
